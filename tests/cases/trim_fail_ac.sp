@@ -1,0 +1,27 @@
+trim case: AC analysis fails in the C_B sweep
+* ---------------------------------------------------------------
+* trim_fail_ac.sp  operating point fails at C_B code 5
+* ---------------------------------------------------------------
+* No AC plot is made at code 5, so a stale v(vout) from code 4 would be
+* read if plots were kept.
+* expect: fail
+
+.param vdd=1.8 mode=1 iload=20m
+
+* |v(vout)/v(vin)| per C_B code
+.param h0=0.3 h1=0.25 h2=0.2 h3=0.15 h4=0.01 h5=0.1 h6=0.2 h7=0.3
+
+* VOUT per output code
+.param v0=1.1605 v1=1.1655 v2=1.1705 v3=1.1755 v4=1.1805 v5=1.1855 v6=1.1905 v7=1.1955
+.param v8=1.2005 v9=1.2055 v10=1.2105 v11=1.2155 v12=1.2205 v13=1.2255 v14=1.2305 v15=1.2355
+
+.include ../trim/ldo_model.inc
+
+* square root of a negative voltage at code 5
+.param bad_sign = {cb_code == 5 ? -1 : 1}
+Bbad nbad 0 V = sqrt(bad_sign * V(vin))
+Rbad nbad 0 1k
+
+.include ../../bench/trim.inc
+
+.end

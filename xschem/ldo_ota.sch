@@ -1,0 +1,68 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+ldo_ota.sch  NMOS-input error amplifier
+--------------------------------------------------------} -420 -520 0 0 0.3 0.3 {}
+C {iopin.sym} -380 -420 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -380 -400 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -380 -380 0 0 {name=p3 lab=REF}
+C {ipin.sym} -380 -360 0 0 {name=p4 lab=FB}
+C {opin.sym} -380 -340 0 0 {name=p5 lab=A}
+C {iopin.sym} -380 -320 0 0 {name=p6 lab=D}
+C {iopin.sym} -380 -300 0 0 {name=p7 lab=IB_OTA}
+T {input pair} -20 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -330 0 1 {name=l1 lab=D}
+C {lab_pin.sym} 320 -300 0 0 {name=l2 lab=REF}
+C {lab_pin.sym} 360 -270 0 1 {name=l3 lab=TAIL}
+C {lab_pin.sym} 360 -300 0 1 {name=l4 lab=VSS}
+T {weak inversion, WL 20 um2 for 2 mV offset} 380 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -300 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -330 0 1 {name=l5 lab=A}
+C {lab_pin.sym} 660 -300 0 0 {name=l6 lab=FB}
+C {lab_pin.sym} 700 -270 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 700 -300 0 1 {name=l8 lab=VSS}
+T {FB on the inverting side} 720 -260 0 0 0.2 0.2 {}
+T {tail} 1000 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MTD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=IB_OTA}
+C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=IB_OTA}
+C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
+T {diode for IB_OTA} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -130 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 320 -100 0 0 {name=l14 lab=IB_OTA}
+C {lab_pin.sym} 360 -70 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 360 -100 0 1 {name=l16 lab=VSS}
+T {1:1, 2 uA full, 0.5 uA low power} 380 -60 0 0 0.2 0.2 {}
+T {mirror load} 660 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -100 0 0 {name=M3 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -70 0 1 {name=l17 lab=D}
+C {lab_pin.sym} 1000 -100 0 0 {name=l18 lab=D}
+C {lab_pin.sym} 1040 -130 0 1 {name=l19 lab=VIN}
+C {lab_pin.sym} 1040 -100 0 1 {name=l20 lab=VIN}
+T {diode node d, C_F lands here} 1060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M4 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l21 lab=A}
+C {lab_pin.sym} -20 100 0 0 {name=l22 lab=D}
+C {lab_pin.sym} 20 70 0 1 {name=l23 lab=VIN}
+C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VIN}
+T {1 uA/um, matched by the second stage} 40 140 0 0 0.2 0.2 {}
+T {mirror boost} 320 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MX1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 70 0 1 {name=l25 lab=D}
+C {lab_pin.sym} 660 100 0 0 {name=l26 lab=IB_OTA}
+C {lab_pin.sym} 700 130 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 700 100 0 1 {name=l28 lab=VSS}
+T {5 uA keeps the d pole above the C_F loop} 720 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 100 0 0 {name=MX2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 70 0 1 {name=l29 lab=A}
+C {lab_pin.sym} 1000 100 0 0 {name=l30 lab=IB_OTA}
+C {lab_pin.sym} 1040 130 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1040 100 0 1 {name=l32 lab=VSS}
+T {equal sink on a, no offset} 1060 140 0 0 0.2 0.2 {}
