@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist test trim-test signoff function clean
+.PHONY: all netlist test unit-test signoff function clean
 
 all: netlist
 
@@ -25,13 +25,13 @@ $(NETLIST)/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
-trim-test:
-	tests/trim/run.sh
+unit-test:
+	tests/run.sh
 
 signoff: netlist
 	signoff run signoff/ldo.toml
 
-test: netlist trim-test signoff
+test: netlist unit-test signoff
 
 function: netlist
 	signoff sim signoff/ldo.toml function --corner tt

@@ -35,14 +35,14 @@ C {lab_pin.sym} 1040 -270 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1040 -300 0 1 {name=l12 lab=VSS}
 T {90 uA, 45:1} 1060 -260 0 0 0.2 0.2 {}
 T {compensation} -20 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=CC w=63.2u l=63.2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=CC w=45u l=45u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 340 -130 0 0 {name=l13 lab=PG}
 C {lab_pin.sym} 340 -70 0 0 {name=l14 lab=ZC}
-T {C_C 6 pF} 380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=77u b=0 m=1 body=VSS model=rppd spiceprefix=X}
+T {C_C 3 pF} 380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=50u b=0 m=1 body=VSS model=rppd spiceprefix=X}
 C {lab_pin.sym} 680 -130 0 0 {name=l15 lab=ZC}
 C {lab_pin.sym} 680 -70 0 0 {name=l16 lab=A}
-T {R_Z 20 kOhm, damps the C_F loop} 720 -60 0 0 0.2 0.2 {}
+T {R_Z 13 kOhm, damps the C_F loop at 50 uA; more peaks the gate loop at 20 mA} 720 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -100 0 0 {name=CF w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l17 lab=VOUT}
 C {lab_pin.sym} 1020 -70 0 0 {name=l18 lab=D}

@@ -1,0 +1,101 @@
+function  whole regulator in one transient
+* ---------------------------------------------------------------
+* function.sp  enable, load steps, mode change and ripple
+* ---------------------------------------------------------------
+
+.include ../spice/ldo.spice
+
+* ---------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------
+.param mode=1 iload=1m
+.param trimming=0 cb_code=4 out_code=8 trim_iload=20m
+.param vin_dc={trimming > 0.5 ? 1.8 : vdd}
+.param ripple={trimming > 0.5 ? 0 : 0.05}
+.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
+.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
+.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
+
+* ---------------------------------------------------------------
+* Supply with a 2.5 MHz 50 mVpp triangle
+* ---------------------------------------------------------------
+Vin      vin_dc_node 0    dc {vin_dc} ac 1
+Vripple  vin_src vin_dc_node pulse({-ripple/2} {ripple/2} 0 200n 200n 1p 400n)
+Rvin     vin_src vin      1
+
+* ---------------------------------------------------------------
+* Reference and control pins
+* ---------------------------------------------------------------
+Vref     ref_src 0        1.0
+Rref     ref_src ref      10k
+
+* EN at 1 us, low-power mode at 60 us
+Ven      en_src 0         pwl(0 {trimming > 0.5 ? vin_dc : 0} 1u {trimming > 0.5 ? vin_dc : 0} 1.01u {vin_dc})
+Ren      en_src en        1k
+Vmode    mode_src 0       pwl(0 {vin_dc} 60u {vin_dc} 60.01u {trimming > 0.5 ? vin_dc : 0})
+Rmode    mode_src mode    1k
+
+Vcb2     cb2_src 0        {cb2*vin_dc}
+Vcb1     cb1_src 0        {cb1*vin_dc}
+Vcb0     cb0_src 0        {cb0*vin_dc}
+Rcb2     cb2_src tcb2     1k
+Rcb1     cb1_src tcb1     1k
+Rcb0     cb0_src tcb0     1k
+Vo3      o3_src 0         {o3*vin_dc}
+Vo2      o2_src 0         {o2*vin_dc}
+Vo1      o1_src 0         {o1*vin_dc}
+Vo0      o0_src 0         {o0*vin_dc}
+Ro3      o3_src to3       1k
+Ro2      o2_src to2       1k
+Ro1      o1_src to1       1k
+Ro0      o0_src to0       1k
+
+* ---------------------------------------------------------------
+* Regulator and load
+* ---------------------------------------------------------------
+xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0  ldo
+
+* 50 uA, 20 mA from 30 us, 1 mA from 45 us, 1 us edges
+Vload    ctl 0            pwl(0 {trimming > 0.5 ? trim_iload : 50u} 30u {trimming > 0.5 ? trim_iload : 50u}
++                             31u {trimming > 0.5 ? trim_iload : 20m} 45u {trimming > 0.5 ? trim_iload : 20m}
++                             46u {trimming > 0.5 ? trim_iload : 1m})
+CL       vout 0           100p
+* The sink fades out near 0 V so that VOUT is not driven below ground while
+* the regulator is off.
+Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
+
+.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+
+.include trim.inc
+
+* ---------------------------------------------------------------
+* Transient
+* ---------------------------------------------------------------
+.control
+save v(vout) v(vin) v(xdut.pg) v(xdut.xcore.a)
+tran 5n 80u
+
+* settled windows: 50 uA, 20 mA, 1 mA, 1 mA low power
+meas tran w50u_max  max v(vout) from=25u to=30u
+meas tran w50u_min  min v(vout) from=25u to=30u
+meas tran w20m_max  max v(vout) from=40u to=45u
+meas tran w20m_min  min v(vout) from=40u to=45u
+meas tran w1m_max   max v(vout) from=55u to=60u
+meas tran w1m_min   min v(vout) from=55u to=60u
+meas tran wlow_max  max v(vout) from=75u to=80u
+meas tran wlow_min  min v(vout) from=75u to=80u
+let window_max = vector(4)
+let window_min = vector(4)
+let window_max[0] = w50u_max
+let window_max[1] = w20m_max
+let window_max[2] = w1m_max
+let window_max[3] = wlow_max
+let window_min[0] = w50u_min
+let window_min[1] = w20m_min
+let window_min[2] = w1m_min
+let window_min[3] = wlow_min
+.endc
+
+.include window_error.inc
+
+.end

@@ -1,0 +1,114 @@
+.. ---------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ---------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in
+it. Their findings are listed below with the fix taken and the test or run
+that covers each. A second set of cases (S1 to S3) was raised later against
+the same plan. "CI" means the case is a row or a printed figure of
+``signoff run`` at every corner. "Typical" means it has been run at the
+typical corner only so far, and "open" that no run covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - C_C with R_Z across the second stage cannot hold 45 degrees at
+       50 uA and at 20 mA, because the pass transconductance spans about
+       80 times.
+     - blocker
+     - C_F from VOUT into the OTA mirror's diode node closes an outer
+       Miller loop. The mirror carries an extra 5 uA a side so that the
+       diode-node pole stays above that loop (see S2).
+     - stability bench, rows pm_full and pm_low (CI); loop note
+   * - R2
+     - A soft-start that ramps REF passes through the pair's cut-off band
+       and VOUT overshoots towards VIN.
+     - blocker
+     - Feedback-side soft-start: C_SS in series from the tap to FB, with
+       R_SS across it, precharged to REF until RDY. PG is held at VIN
+       until RDY.
+     - startup bench, rows startup_* and overshoot_* (CI), with the
+       re-enable and REF-step prints
+   * - R3
+     - C_B injected at the pass gate has nothing to cancel, because the
+       gate already follows the rail through node a.
+     - major
+     - Confirmed by a sweep of an ideal capacitor from VIN to PG of 0 to
+       8 pF, which moved the 100 kHz rejection by less than 0.1 dB. The
+       injector now takes its output from the PMOS side of its mirror into
+       node a, where the C_F error current lands (S1). The bank is centred
+       on C_F over N.
+     - psr bench prints all eight codes and the quiet bank (CI). At
+       typical the best code is 4, -34.2 dB against -22.6 dB quiet.
+   * - R4
+     - The pass device's g_ds limits rejection at VIN 1.6 V and 20 mA.
+     - major
+     - Pass device of 6 mm at L = 0.45 um, saturated with 0.16 V of margin
+       at VIN 1.6 V and 20 mA (typical).
+     - psr bench at VIN 1.6 and 2.0 V with the pass operating point (CI)
+   * - R5
+     - At slow and cold the function row's ripple passes through the
+       triode pass device.
+     - major
+     - Pass width as R4.
+     - function bench at slow_cold (CI); the 2.5 MHz AC run at VIN 1.425
+       V is open
+   * - R6
+     - The input tail has 0.05 to 0.13 V at ss -20 C.
+     - major
+     - Input pair in weak inversion (W/L 20/1 at 1 uA), tail 4/2 at 2 uA.
+     - dc bench prints the tail node and the tail's vds - vdsat (CI)
+   * - R7
+     - The tap tree's PMOS halves are weakest at ss -20 C and VIN 2.0 V,
+       so the feedback-node pole falls to a few MHz.
+     - minor
+     - Tree PMOS wells tied to their tap-side terminal, and a 1.25 pF
+       feed-forward capacitor from VOUT to the tap. The pole is then above
+       1 GHz at every corner tried.
+     - divider trial runs at tt, slow_cold, fast_hot and ss -20 C 2.0 V
+       (run once, outside CI); the crossing run of the stability bench at
+       ss -20 C 2.0 V is open
+   * - R8
+     - The undershoot estimate leaves out the pass gate's swing.
+     - major
+     - Undershoot is measured, not budgeted.
+     - load_step bench prints the undershoot and the gate swing (CI)
+   * - S1
+     - Node d rides on VIN, so C_F draws s C_F VIN through the mirror into
+       node a and limits rejection to about -16 dB at 100 kHz.
+     - major
+     - Confirmed: -24 dB at 1.8 V with no correction. A 2 pF capacitor
+       from node a to VSS restored -42 dB but made the loop oscillate at
+       every load, so the correction is the injector's current into node
+       a, trimmed by the C_B bank.
+     - psr bench (CI)
+   * - S2
+     - The inner loop through C_F can oscillate while the phase-margin
+       rows pass.
+     - major
+     - Confirmed: with a 1 uA mirror, C_C = C_F = 3 pF and R_Z = 20 kOhm
+       the regulator oscillated at 1 mA and 5 mA while the margin at the
+       tap read above 45 degrees. Fixed by the mirror boost,
+       C_F = 2 pF and R_Z = 13 kOhm with C_C = 3 pF, chosen from a scan of small-step
+       transients at eight load points.
+     - rows ring_full and ring_low of the stability bench (CI)
+   * - S3
+     - With EN tied to VIN, power-up bypasses the soft-start and VOUT
+       follows VIN.
+     - major
+     - RDY rises only once the bias core runs and VIN is above about
+       1.33 V. C_SS stays precharged and PG held at VIN until RDY.
+     - row ramp_overshoot of the bias_start bench, both modes (CI)
