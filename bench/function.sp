@@ -10,7 +10,7 @@ function  whole regulator in one transient
 * ---------------------------------------------------------------
 .param mode=1 iload=1m
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
-.param vin_dc={trimming > 0.5 ? 1.8 : vdd}
+.param vin_dc={trimming>0.5?1.8:vdd}
 .param ripple={trimming > 0.5 ? 0 : 0.05}
 .param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
 .param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}

@@ -1,0 +1,132 @@
+dc  trimmed VOUT over line and load
+* ---------------------------------------------------------------
+* dc.sp  output accuracy over line and load
+* ---------------------------------------------------------------
+
+.include ../spice/ldo.spice
+
+* ---------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------
+.param mode=1 iload=1m
+.param trimming=0 cb_code=4 out_code=8 trim_iload=20m
+* These expressions have no spaces because the sign-off tool reads only
+* the first word after an equals sign when it looks for row parameters.
+.param vin_dc={trimming>0.5?1.8:vdd}
+.param mode_bit={trimming>0.5?1:mode}
+.param load_dc={trimming>0.5?trim_iload:iload}
+.param load_max={mode > 0.5 ? 20m : 2m}
+.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
+.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
+.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
+
+* ---------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------
+Vin      vin_src 0        dc {vin_dc} ac 1
+Rvin     vin_src vin      1
+
+* ---------------------------------------------------------------
+* Reference and control pins
+* ---------------------------------------------------------------
+Vref     ref_src 0        1.0
+Rref     ref_src ref      10k
+
+* The pin levels follow the swept supply, so that no control pin sits above
+* VIN during the line sweep.
+Een      en_src 0         vin_src 0 1
+Ren      en_src en        1k
+Emode    mode_src 0       vin_src 0 {mode_bit}
+Rmode    mode_src mode    1k
+
+Ecb2     cb2_src 0        vin_src 0 {cb2}
+Ecb1     cb1_src 0        vin_src 0 {cb1}
+Ecb0     cb0_src 0        vin_src 0 {cb0}
+Rcb2     cb2_src tcb2     1k
+Rcb1     cb1_src tcb1     1k
+Rcb0     cb0_src tcb0     1k
+Eo3      o3_src 0         vin_src 0 {o3}
+Eo2      o2_src 0         vin_src 0 {o2}
+Eo1      o1_src 0         vin_src 0 {o1}
+Eo0      o0_src 0         vin_src 0 {o0}
+Ro3      o3_src to3       1k
+Ro2      o2_src to2       1k
+Ro1      o1_src to1       1k
+Ro0      o0_src to0       1k
+
+* ---------------------------------------------------------------
+* Regulator and load
+* ---------------------------------------------------------------
+xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0  ldo
+
+Vload    ctl 0            dc {load_dc}
+CL       vout 0           100p
+Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
+
+* largest load of the bench mode, read back by the control block
+Vp_max   p_max 0          {load_max}
+Rp_max   p_max 0          1meg
+
+.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+
+* ---------------------------------------------------------------
+* Untrimmed VOUT, mid codes
+* ---------------------------------------------------------------
+.control
+alterparam trimming=1
+alterparam trim_iload=1m
+reset
+option temp=27
+op
+let vout_untrimmed_v = v(vout)
+let dc_probe = v(p_max)
+set dc_load_max = "$&dc_probe"
+echo "vout_untrimmed_v = $&vout_untrimmed_v"
+alterparam trimming=0
+reset
+destroy all
+.endc
+
+.include trim.inc
+
+* ---------------------------------------------------------------
+* Line and load
+* ---------------------------------------------------------------
+.control
+save v(vout) v(xdut.xcore.rdy) v(xdut.xcore.xota.tail)
++    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
++    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids]
+
+* tail headroom at the lowest supply and largest load
+alter vin dc=1.45
+alter vload dc=$dc_load_max
+op
+let dc_tail_v = v(xdut.xcore.xota.tail)
+let dc_tail_vds = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds]
+let dc_tail_vdsat = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
+let dc_tail_margin = dc_tail_vds - dc_tail_vdsat
+let dc_tail_ids = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids]
+let dc_rdy = v(xdut.xcore.rdy)
+let dc_vout = v(vout)
+echo "vout_low_line_v = $&dc_vout"
+echo "rdy_low_line_v = $&dc_rdy"
+echo "tail_v = $&dc_tail_v"
+echo "tail_vds_v = $&dc_tail_vds"
+echo "tail_vdsat_v = $&dc_tail_vdsat"
+echo "tail_margin_v = $&dc_tail_margin"
+echo "tail_ids_a = $&dc_tail_ids"
+
+* A 4 by 4 grid of load and line holds both end loads and both end
+* supplies, so one reduction gives each extreme.
+let dc_load_step = ($dc_load_max - 50u)/3
+set dc_step = "$&dc_load_step"
+dc vload 50u $dc_load_max $dc_step vin 2.0 1.45 -0.18333
+let vout_min_v = vecmin(v(vout))
+let vout_max_v = vecmax(v(vout))
+let dc_rdy_min = vecmin(v(xdut.xcore.rdy))
+echo "rdy_min_v = $&dc_rdy_min"
+echo "vout_min_v = $&vout_min_v"
+echo "vout_max_v = $&vout_max_v"
+.endc
+
+.end

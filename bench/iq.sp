@@ -1,0 +1,103 @@
+iq  ground current at 50 uA in each mode
+* ---------------------------------------------------------------
+* iq.sp  ground current from a settled transient
+* ---------------------------------------------------------------
+
+.include ../spice/ldo.spice
+
+* ---------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------
+.param mode=1 iload=50u
+.param trimming=0 cb_code=4 out_code=8 trim_iload=20m
+.param vin_dc={trimming>0.5?1.8:vdd}
+.param load_dc={trimming > 0.5 ? trim_iload : iload}
+.param mode_level={(trimming > 0.5 ? 1 : mode) * vin_dc}
+.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
+.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
+.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
+
+* ---------------------------------------------------------------
+* Supply, reference and control pins
+* ---------------------------------------------------------------
+Vin      vin_src 0        dc {vin_dc} ac 1
+Rvin     vin_src vin      1
+
+Vref     ref_src 0        1.0
+Rref     ref_src ref      10k
+
+Ven      en_src 0         {vin_dc}
+Ren      en_src en        1k
+Vmode    mode_src 0       {mode_level}
+Rmode    mode_src mode    1k
+
+Vcb2     cb2_src 0        {cb2*vin_dc}
+Vcb1     cb1_src 0        {cb1*vin_dc}
+Vcb0     cb0_src 0        {cb0*vin_dc}
+Rcb2     cb2_src tcb2     1k
+Rcb1     cb1_src tcb1     1k
+Rcb0     cb0_src tcb0     1k
+Vo3      o3_src 0         {o3*vin_dc}
+Vo2      o2_src 0         {o2*vin_dc}
+Vo1      o1_src 0         {o1*vin_dc}
+Vo0      o0_src 0         {o0*vin_dc}
+Ro3      o3_src to3       1k
+Ro2      o2_src to2       1k
+Ro1      o1_src to1       1k
+Ro0      o0_src to0       1k
+
+* ---------------------------------------------------------------
+* Regulator and load
+* ---------------------------------------------------------------
+xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0  ldo
+
+CL       vout 0           100p
+* The zero-volt source reads the load current.
+Vsense   vout vload       0
+Bload    vload 0          I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
+
+.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.include trim.inc
+
+* ---------------------------------------------------------------
+* Settled transients, full then low power
+* ---------------------------------------------------------------
+* EN is high from the operating point on, and the last 5 us of each run
+* are averaged. Each figure is printed before the next run, because the
+* next run makes a new current plot.
+.control
+save v(vout) v(xdut.xcore.rdy) i(vin) i(vsense)
+
+alterparam mode=1
+reset
+tran 10n 20u
+meas tran vin_full   avg i(vin)             from=15u to=20u
+meas tran load_full  avg i(vsense)          from=15u to=20u
+meas tran rdy_full   min v(xdut.xcore.rdy)  from=15u to=20u
+meas tran vout_full  avg v(vout)            from=15u to=20u
+
+* A disabled regulator draws almost nothing and would pass the row.
+if rdy_full lt 1.0
+  echo Error: RDY is low in the settled window, full mode
+  quit 1
+end
+let iq_full_ua = 1e6 * (-vin_full - load_full)
+echo iq_full_ua = $&iq_full_ua
+
+alterparam mode=0
+reset
+tran 10n 20u
+meas tran vin_low    avg i(vin)             from=15u to=20u
+meas tran load_low   avg i(vsense)          from=15u to=20u
+meas tran rdy_low    min v(xdut.xcore.rdy)  from=15u to=20u
+meas tran vout_low   avg v(vout)            from=15u to=20u
+
+if rdy_low lt 1.0
+  echo Error: RDY is low in the settled window, low-power mode
+  quit 1
+end
+let iq_low_ua = 1e6 * (-vin_low - load_low)
+echo iq_low_ua = $&iq_low_ua
+.endc
+
+.end

@@ -1,0 +1,132 @@
+stability  loop margin at TAP and load-step ringing
+* ---------------------------------------------------------------
+* stability.sp  return ratio at TAP and load-step ringing
+* ---------------------------------------------------------------
+
+.include ../spice/ldo_core.spice
+
+* ---------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------
+.param mode=1 iload=1m
+.param trimming=0 cb_code=4 out_code=8 trim_iload=20m
+* These expressions have no spaces because the sign-off tool reads only
+* the first word after an equals sign when it looks for row parameters.
+.param vin_dc={trimming>0.5?1.8:vdd}
+.param mode_bit={trimming>0.5?1:mode}
+.param load_dc={trimming>0.5?trim_iload:iload}
+.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
+.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
+.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
+
+* The supply carries the AC stimulus only while trimming. The loop runs
+* switch it off and excite the break instead.
+.param supply_ac=1 inj_v=0 inj_i=0
+
+* ---------------------------------------------------------------
+* Regulator with the loop open at TAP
+* ---------------------------------------------------------------
+* The top level of ldo.spice with the divider's tap (TAPD) and the core's
+* tap pin (TAPL) on separate ports.
+.subckt ldo_open VIN VSS VOUT REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0
++                TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 TAPD TAPL
+xcore    VIN VSS VIN REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAPL VOUT PG  ldo_core
+xpass    VIN PG VOUT                                                  ldo_pass
+xdiv     VIN VSS VOUT TAPD TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0     ldo_divider
+xwpg     PG   VSS cparasitic c=200f
+xwvout   VOUT VSS cparasitic c=300f
+xwtap    TAPD VSS cparasitic c=10f
+.ends ldo_open
+
+* ---------------------------------------------------------------
+* Supply
+* ---------------------------------------------------------------
+Vin      vin_src 0        dc {vin_dc} ac {supply_ac}
+Rvin     vin_src vin      1
+
+* ---------------------------------------------------------------
+* Reference and control pins
+* ---------------------------------------------------------------
+Vref     ref_src 0        1.0
+Rref     ref_src ref      10k
+
+Ven      en_src 0         {vin_dc}
+Ren      en_src en        1k
+Vmode    mode_src 0       {mode_bit*vin_dc}
+Rmode    mode_src mode    1k
+
+Vcb2     cb2_src 0        {cb2*vin_dc}
+Vcb1     cb1_src 0        {cb1*vin_dc}
+Vcb0     cb0_src 0        {cb0*vin_dc}
+Rcb2     cb2_src tcb2     1k
+Rcb1     cb1_src tcb1     1k
+Rcb0     cb0_src tcb0     1k
+Vo3      o3_src 0         {o3*vin_dc}
+Vo2      o2_src 0         {o2*vin_dc}
+Vo1      o1_src 0         {o1*vin_dc}
+Vo0      o0_src 0         {o0*vin_dc}
+Ro3      o3_src to3       1k
+Ro2      o2_src to2       1k
+Ro1      o1_src to1       1k
+Ro0      o0_src to0       1k
+
+* ---------------------------------------------------------------
+* Regulator, break and load
+* ---------------------------------------------------------------
+xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0 tap_drive tap_load  ldo_open
+
+* Tian injection, driving side tap_drive, loaded side tap_load
+* The series source has its positive terminal on the driving side, which
+* is the sign that the return ratio formula of loopgain.inc expects.
+Vinj     tap_drive tap_load  dc 0 ac {inj_v}
+Iinj     0 tap_load          dc 0 ac {inj_i}
+
+* 10 % load step at 2 us, 10 ns edge
+Vload    ctl 0            pwl(0 {load_dc} 2u {load_dc} 2.01u {trimming > 0.5 ? trim_iload : 1.1*iload})
+CL       vout 0           100p
+Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
+
+.nodeset v(vout)=1.2 v(tap_drive)=1.0 v(tap_load)=1.0 v(xdut.xcore.fb)=1.0
+
+.include trim.inc
+
+* ---------------------------------------------------------------
+* Return ratio, two injections
+* ---------------------------------------------------------------
+.control
+save v(tap_drive) v(tap_load) i(vinj) v(vout) v(xdut.xcore.rdy)
+
+alterparam supply_ac=0
+alterparam inj_v=1
+alterparam inj_i=0
+reset
+ac dec 50 10 1g
+let loop_tv = -v(tap_drive)/v(tap_load)
+set loop_plot = $curplot
+
+alterparam inj_v=0
+alterparam inj_i=1
+reset
+ac dec 50 10 1g
+let loop_tv = {$loop_plot}.loop_tv
+let loop_i2 = i(vinj)
+.endc
+
+.include loopgain.inc
+
+* ---------------------------------------------------------------
+* Load step
+* ---------------------------------------------------------------
+.control
+alterparam inj_i=0
+reset
+save v(vout) v(xdut.xcore.rdy)
+tran 5n 8u
+let stability_rdy = v(xdut.xcore.rdy)[0]
+echo "rdy_v = $&stability_rdy"
+let ring_step = 2u
+.endc
+
+.include ringratio.inc
+
+.end

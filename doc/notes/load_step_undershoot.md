@@ -1,0 +1,25 @@
+# load_step: undershoot above 200 mV
+
+## 1. Failure
+
+At tt, 27 C and VIN 1.8 V with the trimmed codes (C_B 3, output 8), a load step from 0.1 mA to 20 mA with a 1 us edge drops VOUT by 208.5 mV against the 200 mV limit. The pass gate swing over the step is 413.7 mV.
+
+The waveform around the step (edge from 5.00 us to 6.00 us) is listed in the table below.
+
+| Time (us) | Load (mA) | VOUT (V) | PG (V) |
+|---|---|---|---|
+| 5.00 | 0.10 | 1.1976 | 1.284 |
+| 5.03 | 0.70 | 1.1188 | 1.255 |
+| 5.0675 | 1.44 | 0.9891 (minimum) | 1.160 |
+| 5.10 | 2.09 | 1.0287 | 1.131 |
+| 5.50 | 10.0 | 1.1281 | 0.979 |
+| 6.01 | 20.0 | 1.1694 | 0.870 (minimum) |
+| 7.00 | 20.0 | 1.1977 | 0.871 |
+
+## 2. Cause
+
+The minimum comes 68 ns into the edge, when the load has risen by only 1.3 mA. The 100 pF load capacitor alone would have lost about 0.44 V over that time, so the pass device supplied roughly half of the added current. At 0.1 mA the pass device is in weak inversion and PG has moved only 124 mV by the time of the minimum. Once PG has moved, VOUT recovers while the load is still rising, and the later part of the 413.7 mV gate swing costs little. The undershoot is therefore set by how fast PG starts to move at light load, not by the loop crossover or by the full gate swing.
+
+## 3. Fix
+
+None is applied yet, because the fix belongs to the loop blocks. The PG path must react within a few tens of nanoseconds at 0.1 mA, for example through more second-stage current at light load or a minimum pass current. Each option costs ground current (iq_full leaves 60 uA at tt) or phase margin, so the stability rows must be rerun with it.
