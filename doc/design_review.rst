@@ -52,7 +52,9 @@ typical corner only so far, and "open" that no run covers it yet.
        node a, where the C_F error current lands (S1). The bank is centred
        on C_F over N.
      - psr bench prints all eight codes and the quiet bank (CI). At
-       typical the best code is 4, -34.2 dB against -22.6 dB quiet.
+       typical the trim chose code 3, which gives -31.5 dB against
+       -20.8 dB quiet at VIN 1.6 V and -35.6 dB against -24.1 dB at
+       2.0 V.
    * - R4
      - The pass device's g_ds limits rejection at VIN 1.6 V and 20 mA.
      - major

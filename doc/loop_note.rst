@@ -52,7 +52,9 @@ was removed.
 3. Loop gain at typical
 -----------------------
 
-The table below gives the loop gain broken at the feedback tap by double
+The stability bench of the sign-off run gives the same margins at every
+row load point (50.1 degrees at 50 uA in full mode, 76.3 degrees at 50 uA
+in low power, and more elsewhere). The table below gives the loop gain broken at the feedback tap by double
 injection, at tt, 27 C, VIN 1.8 V, mid trim codes. It was made by
 tools/loop_bode.py, which also draws the figure.
 
@@ -125,9 +127,11 @@ The injector therefore delivers its cancellation current into node a. The
 common gate takes s C_B VIN out of its bias current I_B, and a PMOS mirror
 of gain N = 4 sources N (I_B - s C_B VIN) into node a, while an NMOS sink
 returns the DC part. N C_B then cancels C_F. The bank spans 0.29 to
-0.81 pF (N C_B from 1.2 to 3.2 pF) in steps of 73.5 fF. At typical, 20 mA
-and VIN 1.8 V, the best code is 4 at -34.2 dB, against -22.6 dB with the
-bank plates held quiet.
+0.81 pF (N C_B from 1.2 to 3.2 pF) in steps of 73.5 fF. At typical and
+20 mA the trim chose code 3, which gives -31.5 dB at VIN 1.6 V and
+-35.6 dB at 2.0 V, against -20.8 and -24.1 dB with the bank plates held
+quiet (psr bench in the sign-off run of 2026-12-22). The best code moves
+with VIN: at 1.6 V it is code 7 at -38.5 dB.
 
 5. Open items
 -------------

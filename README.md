@@ -12,15 +12,18 @@ amplifier's output node.
 ## 1. Block diagram
 
 ```
- VIN ──┬────────────┬──────────────┬────────────────┬──────────────┐
-       │            │              │                │              │
-   ldo_bias     ldo_ota ──a──► ldo_stage2 ──PG──► ldo_pass ──► VOUT ──► 100 pF, load
-   (beta-mult,   ▲(+) ▲(-)  d     (PMOS CS,                     │   │
-    start-up,    │    │     ▲      C_C + R_Z PG-a)              │   └─ C_F ─► d
-    EN, MODE,   REF   FB ◄──┴─ ldo_softstart ◄── TAP ── ldo_divider ◄┘
-    RDY)                  ▲                          TRIM_OUT[3:0]
-                          └── a ◄── ldo_injector ◄── CGS ◄── ldo_cbank ◄── VIN
-                                   N (I_B - s C_B VIN)        TRIM_CB[2:0]
+           REF ──►(+)
+                   ldo_ota ──a──► ldo_stage2 ──PG──► ldo_pass ──► VOUT ─┬─► 100 pF, load
+ TAP ► ldo_softstart ─FB─►(-)  d   (C_C, R_Z          (6 mm)            │
+  ▲                          ▲      PG to a)                            │
+  │                          └───────────── C_F ◄───────────────────────┤
+  └── ldo_divider ◄─────────────────────────────────────────────────────┘
+      TRIM_OUT[3:0]
+
+ VIN ──► ldo_cbank ──CGS──► ldo_injector ──► a      N (I_B - s C_B VIN)
+         TRIM_CB[2:0]
+
+ ldo_bias (beta multiplier, start-up, EN, MODE, RDY) biases every block
 ```
 
 Every MOS is sg13_hv. The leaf cells are xschem schematics in xschem/,
@@ -48,7 +51,53 @@ VIN.
 
 ## 3. Results at the typical corner
 
-RESULTS_TABLE
+The table below gives every locked row at the typical corner (tt, 27 C,
+VIN 1.8 V unless the row sets it). Each figure comes from the transistor
+schematics with estimated wire loads, in the `signoff run` of
+signoff/ldo.toml made for this revision on 2026-12-22 (its table is
+build/signoff/ldo/spec/values.csv), with the codes chosen by the trim
+procedure inside each bench (C_B code 3, output code 8 or 9).
+signoff/pending lists the rows that miss at another corner or under
+mismatch.
+
+| Row | Limit | tt | Status at tt |
+|---|---|---|---|
+| function_tt | at most 20 mV | 18.1 mV | met |
+| vout_trimmed_min, full / low power | at least 1.18 V | 1.1953 / 1.1911 V | met |
+| vout_trimmed_max, full / low power | at most 1.22 V | 1.2000 / 1.1984 V | met |
+| vout_untrimmed_spread (10 samples) | reported | sigma 17.1 mV | stretch |
+| dropout_error, VIN 1.45 V | at most 1.5 % | 0.19 % | met |
+| psr_100k, VIN 1.6 / 2.0 V | at most -30 dB | -31.5 / -35.6 dB | met |
+| psr_2m5, VIN 1.6 / 2.0 V | at most -20 dB | -8.6 / -24.1 dB | stretch, missed at 1.6 V |
+| psr_dc, VIN 1.6 / 2.0 V | at most -60 dB | -45.9 / -39.3 dB | stretch, missed |
+| pm_full, 50 uA / 200 uA / 1 mA / 5 mA / 20 mA | at least 45 deg | 50.1 / 79.9 / 96.2 / 99.9 / 100.5 deg | met |
+| pm_low, 50 uA / 500 uA / 2 mA | at least 45 deg | 76.3 / 94.8 / 96.5 deg | met |
+| undershoot, 0.1 to 20 mA in 1 us | at most 200 mV | 208.5 mV | missed |
+| iq_full / iq_low, 50 uA | at most 180 / 45 uA | 119.7 / 35.9 uA | met |
+| startup_full / startup_low | at most 20 us | 9.76 / 9.82 us | met |
+| overshoot_full / overshoot_low | at most 5 % | 0.004 / 0.004 % | met |
+| bias_startup | at most 5 us | 0 us | met |
+| model_psr | at most 3 dB | no figure | model not built |
+
+The project's own rows, from the design review, are met at tt in the same
+run: ring_full and ring_low stay below 0.001 at every load point, and
+ramp_overshoot is 0.02 % in both modes.
+
+The rejection bench prints the C_B sweep of the design review. At tt,
+20 mA and VIN 1.6 V the 100 kHz rejection is given below for each code and
+for the bank plates held quiet. The trim, run at 1.8 V, chose code 3,
+which is interior and 10.7 dB better than the quiet bank (11.5 dB at
+2.0 V).
+
+| C_B code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | quiet |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 kHz, VIN 1.6 V (dB) | -27.4 | -28.6 | -30.0 | -31.5 | -33.4 | -35.4 | -37.4 | -38.5 | -20.8 |
+
+The startup bench at tt gives t90 of 9.76 us after a re-enable 5 us after
+a disable, a VOUT peak of 1.2215 V for a 20 mV REF step 20 us after EN,
+and a lowest OTA tail node of 0.216 V (full) and 0.275 V (low power) after
+EN. The pass current never exceeds 1 mA during these start-ups at 50 uA
+(its peak is 0.67 mA), so FB and REF at that moment are not printed.
 
 ## 4. Use
 

@@ -20,6 +20,15 @@ The waveform around the step (edge from 5.00 us to 6.00 us) is listed in the tab
 
 The minimum comes 68 ns into the edge, when the load has risen by only 1.3 mA. The 100 pF load capacitor alone would have lost about 0.44 V over that time, so the pass device supplied roughly half of the added current. At 0.1 mA the pass device is in weak inversion and PG has moved only 124 mV by the time of the minimum. Once PG has moved, VOUT recovers while the load is still rising, and the later part of the 413.7 mV gate swing costs little. The undershoot is therefore set by how fast PG starts to move at light load, not by the loop crossover or by the full gate swing.
 
-## 3. Fix
+## 3. Attempts
 
-None is applied yet, because the fix belongs to the loop blocks. The PG path must react within a few tens of nanoseconds at 0.1 mA, for example through more second-stage current at light load or a minimum pass current. Each option costs ground current (iq_full leaves 60 uA at tt) or phase margin, so the stability rows must be rerun with it.
+Three changes were tried on the whole regulator at tt, 27 C, VIN 1.8 V, codes 4 and 8, with the same 0.1 to 20 mA step (trial runs of the load step, outside CI). The first line is the design as it stands.
+
+| Attempt | Change | Undershoot (mV) | Side effect |
+|---|---|---|---|
+| 0 | none (C_F 2 pF, R_Z 13 kOhm, second stage 90 uA) | 208.1 | |
+| 1 | C_F 1.5 pF, for a higher crossover | 228.7 | worse, because less of the VOUT dip reaches node a through C_F |
+| 2 | second stage 120 uA, for a faster gate slew | 189.2 | the 20 mA gate-loop peak of the loop gain rises from -5.3 dB to -1.6 dB, and low-power ground current rises by about 7.5 uA against 9 uA of margin |
+| 3 | R_Z 6.5 kOhm | 303.5 | worse |
+
+Attempt 2 meets the row but takes the gate loop to within 1.6 dB of oscillation at 20 mA, so it was not kept. The row stays open, with its best figure of 208.5 mV from the load_step bench at tt. A fix that meets both needs the second stage to sink more current only while PG moves (a class-AB sink) or a gate-loop damping that does not depend on R_Z. Neither is in the specification's list of blocks yet.
