@@ -5,15 +5,15 @@
 .subckt ldo_core VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG
 
 * bias and start-up
-xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ           ldo_bias
+xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST  ldo_bias
 xss      VIN VSS TAP REF FB RDY                            ldo_softstart
 
 * regulation loop
-xota     VIN VSS REF FB A D IB_OTA                         ldo_ota
+xota     VIN VSS REF FB A D IB_OTA IB_BST                  ldo_ota
 xstage2  VIN VSS A D PG VOUT RDY IB_S2                     ldo_stage2
 
 * capacitor cancellation
-xinj     VIN VSS CGS A IB_INJ                              ldo_injector
+xinj     VIN VSS CGS A IB_INJ IB_CG                        ldo_injector
 * the bank's plates have their own pin so that a bench can hold them quiet
 xcbank   VIN_CB VSS CGS TRIM_CB2 TRIM_CB1 TRIM_CB0         ldo_cbank
 

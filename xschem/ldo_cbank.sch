@@ -15,22 +15,22 @@ C {ipin.sym} -380 -340 0 0 {name=p5 lab=TRIM_CB1}
 C {ipin.sym} -380 -320 0 0 {name=p6 lab=TRIM_CB0}
 T {fixed part C_0, 4 units} -20 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -300 0 0 {name=CU0 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 340 -330 0 0 {name=l1 lab=VIN}
-C {lab_pin.sym} 340 -270 0 0 {name=l2 lab=CGS}
+C {lab_pin.sym} 340 -330 0 0 {name=l1 lab=CGS}
+C {lab_pin.sym} 340 -270 0 0 {name=l2 lab=VIN}
 T {73.5 fF unit} 380 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 -300 0 0 {name=CU1 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 680 -330 0 0 {name=l3 lab=VIN}
-C {lab_pin.sym} 680 -270 0 0 {name=l4 lab=CGS}
+C {lab_pin.sym} 680 -330 0 0 {name=l3 lab=CGS}
+C {lab_pin.sym} 680 -270 0 0 {name=l4 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 1020 -300 0 0 {name=CU2 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 0 {name=l5 lab=VIN}
-C {lab_pin.sym} 1020 -270 0 0 {name=l6 lab=CGS}
+C {lab_pin.sym} 1020 -330 0 0 {name=l5 lab=CGS}
+C {lab_pin.sym} 1020 -270 0 0 {name=l6 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 1360 -300 0 0 {name=CU3 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1360 -330 0 0 {name=l7 lab=VIN}
-C {lab_pin.sym} 1360 -270 0 0 {name=l8 lab=CGS}
+C {lab_pin.sym} 1360 -330 0 0 {name=l7 lab=CGS}
+C {lab_pin.sym} 1360 -270 0 0 {name=l8 lab=VIN}
 T {bit 0, 1 unit} -20 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=CB00 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=VIN}
-C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=S0}
+C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=S0}
+C {lab_pin.sym} 340 -70 0 0 {name=l10 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 -100 0 0 {name=MS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l11 lab=S0}
 C {lab_pin.sym} 660 -100 0 0 {name=l12 lab=TRIM_CB0}
@@ -55,11 +55,11 @@ C {lab_pin.sym} 20 130 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l26 lab=VSS}
 T {bit 1, 2 units} 320 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 680 100 0 0 {name=CB10 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 680 70 0 0 {name=l27 lab=VIN}
-C {lab_pin.sym} 680 130 0 0 {name=l28 lab=S1}
+C {lab_pin.sym} 680 70 0 0 {name=l27 lab=S1}
+C {lab_pin.sym} 680 130 0 0 {name=l28 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 1020 100 0 0 {name=CB11 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l29 lab=VIN}
-C {lab_pin.sym} 1020 130 0 0 {name=l30 lab=S1}
+C {lab_pin.sym} 1020 70 0 0 {name=l29 lab=S1}
+C {lab_pin.sym} 1020 130 0 0 {name=l30 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 100 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 1 {name=l31 lab=S1}
 C {lab_pin.sym} 1340 100 0 0 {name=l32 lab=TRIM_CB1}
@@ -84,17 +84,17 @@ C {lab_pin.sym} 700 330 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 700 300 0 1 {name=l46 lab=VSS}
 T {bit 2, 4 units} 1000 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 300 0 0 {name=CB20 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1360 270 0 0 {name=l47 lab=VIN}
-C {lab_pin.sym} 1360 330 0 0 {name=l48 lab=S2}
+C {lab_pin.sym} 1360 270 0 0 {name=l47 lab=S2}
+C {lab_pin.sym} 1360 330 0 0 {name=l48 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=CB21 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l49 lab=VIN}
-C {lab_pin.sym} 0 530 0 0 {name=l50 lab=S2}
+C {lab_pin.sym} 0 470 0 0 {name=l49 lab=S2}
+C {lab_pin.sym} 0 530 0 0 {name=l50 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 340 500 0 0 {name=CB22 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 340 470 0 0 {name=l51 lab=VIN}
-C {lab_pin.sym} 340 530 0 0 {name=l52 lab=S2}
+C {lab_pin.sym} 340 470 0 0 {name=l51 lab=S2}
+C {lab_pin.sym} 340 530 0 0 {name=l52 lab=VIN}
 C {sg13g2_pr/cap_cmim.sym} 680 500 0 0 {name=CB23 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 680 470 0 0 {name=l53 lab=VIN}
-C {lab_pin.sym} 680 530 0 0 {name=l54 lab=S2}
+C {lab_pin.sym} 680 470 0 0 {name=l53 lab=S2}
+C {lab_pin.sym} 680 530 0 0 {name=l54 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 500 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 470 0 1 {name=l55 lab=S2}
 C {lab_pin.sym} 1000 500 0 0 {name=l56 lab=TRIM_CB2}

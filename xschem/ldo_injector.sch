@@ -12,46 +12,113 @@ C {iopin.sym} -380 -400 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -380 0 0 {name=p3 lab=CGS}
 C {iopin.sym} -380 -360 0 0 {name=p4 lab=A}
 C {iopin.sym} -380 -340 0 0 {name=p5 lab=IB_INJ}
-T {bias stack} -20 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MB2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {iopin.sym} -380 -320 0 0 {name=p6 lab=IB_CG}
+T {sink bias} -20 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l1 lab=IB_INJ}
 C {lab_pin.sym} 320 -300 0 0 {name=l2 lab=IB_INJ}
-C {lab_pin.sym} 360 -270 0 1 {name=l3 lab=NB1}
+C {lab_pin.sym} 360 -270 0 1 {name=l3 lab=SB1}
 C {lab_pin.sym} 360 -300 0 1 {name=l4 lab=VSS}
-T {common-gate bias, two Vgs} 380 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -300 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 -330 0 1 {name=l5 lab=NB1}
-C {lab_pin.sym} 660 -300 0 0 {name=l6 lab=NB1}
-C {lab_pin.sym} 700 -270 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 700 -300 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -300 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 -330 0 1 {name=l9 lab=CGS}
-C {lab_pin.sym} 1000 -300 0 0 {name=l10 lab=NB1}
-C {lab_pin.sym} 1040 -270 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 1040 -300 0 1 {name=l12 lab=VSS}
-T {I_B 1 uA} 1060 -260 0 0 0.2 0.2 {}
-T {common gate} -20 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MCG l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 -130 0 1 {name=l13 lab=X}
-C {lab_pin.sym} 320 -100 0 0 {name=l14 lab=IB_INJ}
-C {lab_pin.sym} 360 -70 0 1 {name=l15 lab=CGS}
-C {lab_pin.sym} 360 -100 0 1 {name=l16 lab=VSS}
-T {takes s C_B VIN out of I_B} 380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -100 0 0 {name=MPX l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -70 0 1 {name=l17 lab=X}
-C {lab_pin.sym} 660 -100 0 0 {name=l18 lab=X}
-C {lab_pin.sym} 700 -130 0 1 {name=l19 lab=VIN}
-C {lab_pin.sym} 700 -100 0 1 {name=l20 lab=VIN}
-T {output, N = 4} 1000 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MPO l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l21 lab=A}
-C {lab_pin.sym} -20 100 0 0 {name=l22 lab=X}
-C {lab_pin.sym} 20 70 0 1 {name=l23 lab=VIN}
-C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VIN}
-T {sources N (I_B - s C_B VIN) into a} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MNO l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 70 0 1 {name=l25 lab=A}
-C {lab_pin.sym} 320 100 0 0 {name=l26 lab=NB1}
-C {lab_pin.sym} 360 130 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 360 100 0 1 {name=l28 lab=VSS}
-T {returns the 4 uA DC part} 380 140 0 0 0.2 0.2 {}
+T {unit: 1 uA over 160 kOhm} 380 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 680 -300 0 0 {name=RB1 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -330 0 0 {name=l5 lab=SB1}
+C {lab_pin.sym} 680 -270 0 0 {name=l6 lab=SB1M}
+C {sg13g2_pr/rhigh.sym} 860 -300 0 0 {name=RB2 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 -330 0 0 {name=l7 lab=SB1M}
+C {lab_pin.sym} 860 -270 0 0 {name=l8 lab=VSS}
+T {common-gate bias} -20 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MB2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -130 0 1 {name=l9 lab=IB_CG}
+C {lab_pin.sym} 320 -100 0 0 {name=l10 lab=IB_CG}
+C {lab_pin.sym} 360 -70 0 1 {name=l11 lab=SG1}
+C {lab_pin.sym} 360 -100 0 1 {name=l12 lab=VSS}
+T {replica of MCG, one Vgs from VSS} 380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 680 -100 0 0 {name=RG1 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -130 0 0 {name=l13 lab=SG1}
+C {lab_pin.sym} 680 -70 0 0 {name=l14 lab=SG2}
+C {sg13g2_pr/rhigh.sym} 860 -100 0 0 {name=RG2 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 -130 0 0 {name=l15 lab=SG2}
+C {lab_pin.sym} 860 -70 0 0 {name=l16 lab=SG3}
+C {sg13g2_pr/rhigh.sym} 1040 -100 0 0 {name=RG3 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -130 0 0 {name=l17 lab=SG3}
+C {lab_pin.sym} 1040 -70 0 0 {name=l18 lab=SG4}
+C {sg13g2_pr/rhigh.sym} 1220 -100 0 0 {name=RG4 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l19 lab=SG4}
+C {lab_pin.sym} 1220 -70 0 0 {name=l20 lab=VSS}
+T {CGS sits 0.32 V up, room for the degenerated sink at VIN 1.45 V} 1260 -60 0 0 0.2 0.2 {}
+T {common gate} -20 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MCG l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 70 0 1 {name=l21 lab=X}
+C {lab_pin.sym} 320 100 0 0 {name=l22 lab=IB_CG}
+C {lab_pin.sym} 360 130 0 1 {name=l23 lab=CGS}
+C {lab_pin.sym} 360 100 0 1 {name=l24 lab=VSS}
+T {takes s C_B VIN out of I_B} 380 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 70 0 1 {name=l25 lab=CGS}
+C {lab_pin.sym} 660 100 0 0 {name=l26 lab=IB_INJ}
+C {lab_pin.sym} 700 130 0 1 {name=l27 lab=SK1}
+C {lab_pin.sym} 700 100 0 1 {name=l28 lab=VSS}
+T {I_B 1 uA} 720 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 860 100 0 0 {name=RK1 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 70 0 0 {name=l29 lab=SK1}
+C {lab_pin.sym} 860 130 0 0 {name=l30 lab=SK1M}
+C {sg13g2_pr/rhigh.sym} 1040 100 0 0 {name=RK2 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 70 0 0 {name=l31 lab=SK1M}
+C {lab_pin.sym} 1040 130 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 0 {name=MPX l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 130 0 1 {name=l33 lab=X}
+C {lab_pin.sym} 1200 100 0 0 {name=l34 lab=X}
+C {lab_pin.sym} 1240 70 0 1 {name=l35 lab=VIN}
+C {lab_pin.sym} 1240 100 0 1 {name=l36 lab=VIN}
+T {output, N = 4} -20 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPO l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l37 lab=A}
+C {lab_pin.sym} -20 300 0 0 {name=l38 lab=X}
+C {lab_pin.sym} 20 270 0 1 {name=l39 lab=VIN}
+C {lab_pin.sym} 20 300 0 1 {name=l40 lab=VIN}
+T {sources N (I_B - s C_B VIN) into a} 40 340 0 0 0.2 0.2 {}
+T {four sink units return the 4 uA DC part; degenerated so that their mismatch stays small at a} 340 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=MNO1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 270 0 1 {name=l41 lab=A}
+C {lab_pin.sym} 320 300 0 0 {name=l42 lab=IB_INJ}
+C {lab_pin.sym} 360 330 0 1 {name=l43 lab=SO1}
+C {lab_pin.sym} 360 300 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 300 0 0 {name=MNO2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 270 0 1 {name=l45 lab=A}
+C {lab_pin.sym} 500 300 0 0 {name=l46 lab=IB_INJ}
+C {lab_pin.sym} 540 330 0 1 {name=l47 lab=SO2}
+C {lab_pin.sym} 540 300 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MNO3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 1 {name=l49 lab=A}
+C {lab_pin.sym} 680 300 0 0 {name=l50 lab=IB_INJ}
+C {lab_pin.sym} 720 330 0 1 {name=l51 lab=SO3}
+C {lab_pin.sym} 720 300 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MNO4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 270 0 1 {name=l53 lab=A}
+C {lab_pin.sym} 860 300 0 0 {name=l54 lab=IB_INJ}
+C {lab_pin.sym} 900 330 0 1 {name=l55 lab=SO4}
+C {lab_pin.sym} 900 300 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 340 500 0 0 {name=RO1A w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 470 0 0 {name=l57 lab=SO1}
+C {lab_pin.sym} 340 530 0 0 {name=l58 lab=SO1M}
+C {sg13g2_pr/rhigh.sym} 340 620 0 0 {name=RO1B w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 590 0 0 {name=l59 lab=SO1M}
+C {lab_pin.sym} 340 650 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 520 500 0 0 {name=RO2A w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=l61 lab=SO2}
+C {lab_pin.sym} 520 530 0 0 {name=l62 lab=SO2M}
+C {sg13g2_pr/rhigh.sym} 520 620 0 0 {name=RO2B w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 590 0 0 {name=l63 lab=SO2M}
+C {lab_pin.sym} 520 650 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 700 500 0 0 {name=RO3A w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 470 0 0 {name=l65 lab=SO3}
+C {lab_pin.sym} 700 530 0 0 {name=l66 lab=SO3M}
+C {sg13g2_pr/rhigh.sym} 700 620 0 0 {name=RO3B w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 590 0 0 {name=l67 lab=SO3M}
+C {lab_pin.sym} 700 650 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 880 500 0 0 {name=RO4A w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 470 0 0 {name=l69 lab=SO4}
+C {lab_pin.sym} 880 530 0 0 {name=l70 lab=SO4M}
+C {sg13g2_pr/rhigh.sym} 880 620 0 0 {name=RO4B w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 590 0 0 {name=l71 lab=SO4M}
+C {lab_pin.sym} 880 650 0 0 {name=l72 lab=VSS}
