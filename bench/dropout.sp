@@ -15,9 +15,6 @@ dropout  VOUT error at the lowest supply
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param mode_bit={trimming>0.5?1:mode}
 .param load_dc={trimming>0.5?trim_iload:iload}
-.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
-.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
-.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
 
 * ---------------------------------------------------------------
 * Supply
@@ -38,20 +35,8 @@ Ren      en_src en        1k
 Emode    mode_src 0       vin_src 0 {mode_bit}
 Rmode    mode_src mode    1k
 
-Ecb2     cb2_src 0        vin_src 0 {cb2}
-Ecb1     cb1_src 0        vin_src 0 {cb1}
-Ecb0     cb0_src 0        vin_src 0 {cb0}
-Rcb2     cb2_src tcb2     1k
-Rcb1     cb1_src tcb1     1k
-Rcb0     cb0_src tcb0     1k
-Eo3      o3_src 0         vin_src 0 {o3}
-Eo2      o2_src 0         vin_src 0 {o2}
-Eo1      o1_src 0         vin_src 0 {o1}
-Eo0      o0_src 0         vin_src 0 {o0}
-Ro3      o3_src to3       1k
-Ro2      o2_src to2       1k
-Ro1      o1_src to1       1k
-Ro0      o0_src to0       1k
+Epins    pin_supply 0     vin_src 0 1
+.include trim_pins.inc
 
 * ---------------------------------------------------------------
 * Regulator and load
@@ -69,6 +54,7 @@ Rp_vdd   p_vdd 0          1meg
 .nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
 
 .include trim.inc
+.include op_check.inc
 
 * ---------------------------------------------------------------
 * Trimmed value and error

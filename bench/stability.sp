@@ -15,9 +15,6 @@ stability  loop margin at TAP and load-step ringing
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param mode_bit={trimming>0.5?1:mode}
 .param load_dc={trimming>0.5?trim_iload:iload}
-.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
-.param o3={floor(out_code/8)} o2={floor(out_code/4)-2*floor(out_code/8)}
-.param o1={floor(out_code/2)-2*floor(out_code/4)} o0={out_code-2*floor(out_code/2)}
 
 * The supply carries the AC stimulus only while trimming. The loop runs
 * switch it off and excite the break instead.
@@ -30,7 +27,9 @@ stability  loop margin at TAP and load-step ringing
 * tap pin (TAPL) on separate ports.
 .subckt ldo_open VIN VSS VOUT REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0
 +                TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 TAPD TAPL
-xcore    VIN VSS VIN REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAPL VOUT PG  ldo_core
+xcore    VIN VSS VIN REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG   ldo_core
+* zero-volt link so that the core's tap has a net name of its own
+Vtapl    TAP      TAPL     0
 xpass    VIN PG VOUT                                                  ldo_pass
 xdiv     VIN VSS VOUT TAPD TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0     ldo_divider
 xwpg     PG   VSS cparasitic c=200f
@@ -55,20 +54,8 @@ Ren      en_src en        1k
 Vmode    mode_src 0       {mode_bit*vin_dc}
 Rmode    mode_src mode    1k
 
-Vcb2     cb2_src 0        {cb2*vin_dc}
-Vcb1     cb1_src 0        {cb1*vin_dc}
-Vcb0     cb0_src 0        {cb0*vin_dc}
-Rcb2     cb2_src tcb2     1k
-Rcb1     cb1_src tcb1     1k
-Rcb0     cb0_src tcb0     1k
-Vo3      o3_src 0         {o3*vin_dc}
-Vo2      o2_src 0         {o2*vin_dc}
-Vo1      o1_src 0         {o1*vin_dc}
-Vo0      o0_src 0         {o0*vin_dc}
-Ro3      o3_src to3       1k
-Ro2      o2_src to2       1k
-Ro1      o1_src to1       1k
-Ro0      o0_src to0       1k
+Vpins    pin_supply 0     {vin_dc}
+.include trim_pins.inc
 
 * ---------------------------------------------------------------
 * Regulator, break and load
@@ -89,6 +76,7 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 .nodeset v(vout)=1.2 v(tap_drive)=1.0 v(tap_load)=1.0 v(xdut.xcore.fb)=1.0
 
 .include trim.inc
+.include op_check.inc
 
 * ---------------------------------------------------------------
 * Return ratio, two injections

@@ -253,16 +253,11 @@ C {lab_pin.sym} 880 1360 0 0 {name=l173 lab=pbm}
 C {lab_pin.sym} 920 1330 0 1 {name=l174 lab=VIN}
 C {lab_pin.sym} 920 1390 0 1 {name=l175 lab=IB_INJ}
 C {lab_pin.sym} 920 1360 0 1 {name=l176 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1360 0 0 {name=MP22 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1360 0 0 {name=MP22 l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1360 0 0 {name=lMP22_g lab=pb}
 C {lab_pin.sym} 1100 1330 0 1 {name=lMP22_s lab=VIN}
 C {lab_pin.sym} 1100 1390 0 1 {name=lMP22_d lab=IB_CG}
 C {lab_pin.sym} 1100 1360 0 1 {name=lMP22_b lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1360 0 0 {name=MP23 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1240 1360 0 0 {name=lMP23_g lab=pbm}
-C {lab_pin.sym} 1280 1330 0 1 {name=lMP23_s lab=VIN}
-C {lab_pin.sym} 1280 1390 0 1 {name=lMP23_d lab=IB_CG}
-C {lab_pin.sym} 1280 1360 0 1 {name=lMP23_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1360 0 0 {name=MP24 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pb}
 C {lab_pin.sym} 1460 1330 0 1 {name=lMP24_s lab=VIN}
@@ -273,4 +268,4 @@ C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pbm}
 C {lab_pin.sym} 1640 1330 0 1 {name=lMP25_s lab=VIN}
 C {lab_pin.sym} 1640 1390 0 1 {name=lMP25_d lab=IB_BST}
 C {lab_pin.sym} 1640 1360 0 1 {name=lMP25_b lab=VIN}
-T {common-gate bias and mirror boost, as IB_INJ and IB_OTA} 1080 1420 0 0 0.2 0.2 {}
+T {IB_CG 1 uA in both modes, so CGS keeps its headroom; IB_BST as IB_OTA} 1080 1420 0 0 0.2 0.2 {}
