@@ -14,7 +14,11 @@ NETLISTS   := $(CELLS:%=$(NETLIST)/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) bench/divider_nodeset.inc
+
+# committed, remade when the divider changes
+bench/divider_nodeset.inc: xschem/ldo_divider.sch tools/divider_nodeset.py
+	python3 tools/divider_nodeset.py
 
 # xschem writes the top level as a commented subcircuit, so the markers
 # are uncommented here and its closing .end is dropped
