@@ -17,7 +17,7 @@ all: netlist
 netlist: $(NETLISTS) bench/divider_nodeset.inc
 
 # committed, remade when the divider changes
-bench/divider_nodeset.inc: xschem/ldo_divider.sch tools/divider_nodeset.py
+bench/divider_nodeset.inc: $(NETLIST)/ldo_divider.spice tools/divider_nodeset.py
 	python3 tools/divider_nodeset.py
 
 # xschem writes the top level as a commented subcircuit, so the markers

@@ -54,6 +54,7 @@ let loop_crossings = 0
 let loop_down = 0
 let loop_margin = 1e99
 let loop_crossover = 0
+let loop_last_fc = 0
 let loop_index = 1
 while loop_index lt loop_points
   let loop_before = loop_db[loop_index - 1]
@@ -70,6 +71,7 @@ while loop_index lt loop_points
     let loop_p1 = loop_phase[loop_index]
     let loop_fc = loop_f0*(loop_f1/loop_f0)^loop_share
     let loop_pm = 180 + loop_p0 + loop_share*(loop_p1 - loop_p0)
+    let loop_last_fc = loop_fc
     if loop_pm lt loop_margin
       let loop_margin = loop_pm
       let loop_crossover = loop_fc
@@ -83,11 +85,45 @@ if (loop_down lt 1) | (loop_margin gt 1e90)
   quit 1
 end
 
+* ---------------------------------------------------------------
+* Peak above the crossover
+* ---------------------------------------------------------------
+* The highest gain from three times the last downward crossing up, with
+* the start point interpolated. A clean single-pole roll-off reads about
+* -9.5 dB there, and a resonance of an inner loop reads higher.
+let loop_peak_from = 3*loop_last_fc
+let loop_peak = -1e99
+let loop_index = 1
+while loop_index lt loop_points
+  let loop_f0 = loop_freq[loop_index - 1]
+  let loop_f1 = loop_freq[loop_index]
+  let loop_before = loop_db[loop_index - 1]
+  let loop_after = loop_db[loop_index]
+  if (loop_f0 lt loop_peak_from) & (loop_f1 ge loop_peak_from)
+    let loop_share = ln(loop_peak_from/loop_f0)/ln(loop_f1/loop_f0)
+    let loop_level = loop_before + loop_share*(loop_after - loop_before)
+    if loop_level gt loop_peak
+      let loop_peak = loop_level
+    end
+  end
+  if (loop_f1 ge loop_peak_from) & (loop_after gt loop_peak)
+    let loop_peak = loop_after
+  end
+  let loop_index = loop_index + 1
+end
+
+if loop_peak lt -1e90
+  echo Error: loop gain has no point above three times the crossover
+  quit 1
+end
+
 echo "unity_crossings = $&loop_crossings"
 echo "crossover_hz = $&loop_crossover"
 echo "pm_deg = $&loop_margin"
+echo "peak_db = $&loop_peak"
 
 unlet loop_points loop_tv_points loop_i2_points loop_index loop_before loop_after
 unlet loop_share loop_f0 loop_f1 loop_p0 loop_p1 loop_fc loop_pm
+unlet loop_last_fc loop_peak_from loop_level
 
 .endc

@@ -13,7 +13,7 @@ C {iopin.sym} -380 -380 0 0 {name=p3 lab=CGS}
 C {ipin.sym} -380 -360 0 0 {name=p4 lab=TRIM_CB2}
 C {ipin.sym} -380 -340 0 0 {name=p5 lab=TRIM_CB1}
 C {ipin.sym} -380 -320 0 0 {name=p6 lab=TRIM_CB0}
-T {fixed part C_0, 4 units} -20 -360 0 0 0.3 0.3 {}
+T {fixed part C_0, 6 units} -20 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -300 0 0 {name=CU0 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 0 {name=l1 lab=CGS}
 C {lab_pin.sym} 340 -270 0 0 {name=l2 lab=VIN}
@@ -117,3 +117,9 @@ C {lab_pin.sym} 360 670 0 1 {name=l67 lab=BN2}
 C {lab_pin.sym} 320 700 0 0 {name=l68 lab=TRIM_CB2}
 C {lab_pin.sym} 360 730 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 360 700 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1700 -300 0 0 {name=CU4 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 -330 0 0 {name=lCU4_t lab=CGS}
+C {lab_pin.sym} 1700 -270 0 0 {name=lCU4_b lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 2040 -300 0 0 {name=CU5 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2040 -330 0 0 {name=lCU5_t lab=CGS}
+C {lab_pin.sym} 2040 -270 0 0 {name=lCU5_b lab=VIN}

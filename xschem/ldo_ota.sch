@@ -35,12 +35,12 @@ C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=IB_OTA}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
 T {diode for IB_OTA} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -100 0 0 {name=MT l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 320 -100 0 0 {name=l14 lab=IB_OTA}
 C {lab_pin.sym} 360 -70 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 360 -100 0 1 {name=l16 lab=VSS}
-T {1:1, 2 uA full, 0.5 uA low power} 380 -60 0 0 0.2 0.2 {}
+T {3:2, 3 uA full, 0.75 uA low power} 380 -60 0 0 0.2 0.2 {}
 T {mirror load} 660 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -100 0 0 {name=M3 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -70 0 1 {name=l17 lab=D}

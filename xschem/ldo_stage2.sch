@@ -244,7 +244,7 @@ C {lab_pin.sym} 1220 1210 0 0 {name=lCF26_b lab=VOUT}
 C {sg13g2_pr/cap_cmim.sym} 1260 1180 0 0 {name=CF27 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260 1150 0 0 {name=lCF27_t lab=D}
 C {lab_pin.sym} 1260 1210 0 0 {name=lCF27_b lab=VOUT}
-T {C_F 2 pF into the mirror diode, 27 units} 1060 -60 0 0 0.2 0.2 {}
+T {C_F 3 pF into the mirror diode, 40 units} 1060 -60 0 0 0.2 0.2 {}
 T {gate hold} -20 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 100 0 0 {name=MPU l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 130 0 1 {name=l19 lab=PG}
@@ -252,3 +252,42 @@ C {lab_pin.sym} 320 100 0 0 {name=l20 lab=RDY}
 C {lab_pin.sym} 360 70 0 1 {name=l21 lab=VIN}
 C {lab_pin.sym} 360 100 0 1 {name=l22 lab=VIN}
 T {pass held off until RDY, stronger than the sink} 380 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1180 0 0 {name=CF28 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 1150 0 0 {name=lCF28_t lab=D}
+C {lab_pin.sym} 1300 1210 0 0 {name=lCF28_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1340 1180 0 0 {name=CF29 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1340 1150 0 0 {name=lCF29_t lab=D}
+C {lab_pin.sym} 1340 1210 0 0 {name=lCF29_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1380 1180 0 0 {name=CF30 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1380 1150 0 0 {name=lCF30_t lab=D}
+C {lab_pin.sym} 1380 1210 0 0 {name=lCF30_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1020 1270 0 0 {name=CF31 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1020 1240 0 0 {name=lCF31_t lab=D}
+C {lab_pin.sym} 1020 1300 0 0 {name=lCF31_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1060 1270 0 0 {name=CF32 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1060 1240 0 0 {name=lCF32_t lab=D}
+C {lab_pin.sym} 1060 1300 0 0 {name=lCF32_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1100 1270 0 0 {name=CF33 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1100 1240 0 0 {name=lCF33_t lab=D}
+C {lab_pin.sym} 1100 1300 0 0 {name=lCF33_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1140 1270 0 0 {name=CF34 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1140 1240 0 0 {name=lCF34_t lab=D}
+C {lab_pin.sym} 1140 1300 0 0 {name=lCF34_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1180 1270 0 0 {name=CF35 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1180 1240 0 0 {name=lCF35_t lab=D}
+C {lab_pin.sym} 1180 1300 0 0 {name=lCF35_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1220 1270 0 0 {name=CF36 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1220 1240 0 0 {name=lCF36_t lab=D}
+C {lab_pin.sym} 1220 1300 0 0 {name=lCF36_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1260 1270 0 0 {name=CF37 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1260 1240 0 0 {name=lCF37_t lab=D}
+C {lab_pin.sym} 1260 1300 0 0 {name=lCF37_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1300 1270 0 0 {name=CF38 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 1240 0 0 {name=lCF38_t lab=D}
+C {lab_pin.sym} 1300 1300 0 0 {name=lCF38_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1340 1270 0 0 {name=CF39 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1340 1240 0 0 {name=lCF39_t lab=D}
+C {lab_pin.sym} 1340 1300 0 0 {name=lCF39_b lab=VOUT}
+C {sg13g2_pr/cap_cmim.sym} 1380 1270 0 0 {name=CF40 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1380 1240 0 0 {name=lCF40_t lab=D}
+C {lab_pin.sym} 1380 1300 0 0 {name=lCF40_b lab=VOUT}

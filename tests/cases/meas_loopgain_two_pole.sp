@@ -6,6 +6,9 @@ loop gain case: two-pole loop, output loading
 * expect: pm_deg = 52.558 +- 0.1
 * expect: crossover_hz = 786105 +- 2000
 * expect: unity_crossings = 1
+* The gain falls monotonically above the crossing, so the peak is the
+* level at three times the crossover, -15.62 dB.
+* expect: peak_db = -15.622 +- 0.05
 
 * ---------------------------------------------------------------
 * Loop
