@@ -54,6 +54,7 @@ Rp_max   p_max 0          1meg
 
 .nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
 .include divider_nodeset.inc
+.include core_nodeset.inc
 
 * ---------------------------------------------------------------
 * Untrimmed VOUT, mid codes

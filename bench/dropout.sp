@@ -53,6 +53,7 @@ Rp_vdd   p_vdd 0          1meg
 
 .nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
 .include divider_nodeset.inc
+.include core_nodeset.inc
 
 .include trim.inc
 .include op_check.inc

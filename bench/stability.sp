@@ -75,6 +75,7 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 
 .nodeset v(vout)=1.2 v(tap_drive)=1.0 v(tap_load)=1.0 v(xdut.xcore.fb)=1.0
 .include divider_nodeset.inc
+.include core_nodeset.inc
 
 .include trim.inc
 .include op_check.inc
