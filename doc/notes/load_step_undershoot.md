@@ -32,3 +32,7 @@ Three changes were tried on the whole regulator at tt, 27 C, VIN 1.8 V, codes 4 
 | 3 | R_Z 6.5 kOhm | 303.5 | worse |
 
 Attempt 2 meets the row but takes the gate loop to within 1.6 dB of oscillation at 20 mA, so it was not kept. The row stays open, with its best figure of 208.5 mV from the load_step bench at tt. A fix that meets both needs the second stage to sink more current only while PG moves (a class-AB sink) or a gate-loop damping that does not depend on R_Z. Neither is in the specification's list of blocks yet.
+
+## 4. Fix
+
+C_F was raised from 2 to 3 pF with the OTA tail raised from 2 to 3 uA, so the crossover stays where it was while a larger share of the VOUT dip reaches node a through C_F and PG starts to move sooner (the change of the phase-margin note, stability: phase margin at 50 uA, fast_hot). The load_step bench on the schematic (`signoff sim signoff/ldo.toml load_step --samples 0`, 2026-12-23) then gives 181.6 mV at tt, 177.0 mV at slow_cold and 199.9 mV at fast_hot, so the row is met at every corner with almost no margin at fast_hot.
