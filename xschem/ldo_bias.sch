@@ -195,61 +195,76 @@ C {sg13g2_pr/cap_cmim.sym} 1260 840 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=
 C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
-T {MODE low parks pbm at VIN, which turns off three quarters of each output} -40 1160 0 0 0.2 0.2 {}
+T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
+C {lab_pin.sym} 380 1070 0 1 {name=lMN17_d lab=pm}
+C {lab_pin.sym} 380 1130 0 1 {name=lMN17_s lab=VSS}
+C {lab_pin.sym} 380 1100 0 1 {name=lMN17_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=MN18 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1100 0 0 {name=lMN18_g lab=n1}
+C {lab_pin.sym} 560 1070 0 1 {name=lMN18_d lab=xm}
+C {lab_pin.sym} 560 1130 0 1 {name=lMN18_s lab=VSS}
+C {lab_pin.sym} 560 1100 0 1 {name=lMN18_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1100 0 0 {name=MN19 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1100 0 0 {name=lMN19_g lab=MODE}
+C {lab_pin.sym} 740 1070 0 1 {name=lMN19_d lab=pm}
+C {lab_pin.sym} 740 1130 0 1 {name=lMN19_s lab=xm}
+C {lab_pin.sym} 740 1100 0 1 {name=lMN19_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1100 0 0 {name=MP30 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1100 0 0 {name=lMP30_g lab=pm}
+C {lab_pin.sym} 1100 1070 0 1 {name=lMP30_s lab=VIN}
+C {lab_pin.sym} 1100 1130 0 1 {name=lMP30_d lab=pm}
+C {lab_pin.sym} 1100 1100 0 1 {name=lMP30_b lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1100 0 0 {name=MP31 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1240 1100 0 0 {name=lMP31_g lab=EN}
+C {lab_pin.sym} 1280 1070 0 1 {name=lMP31_s lab=VIN}
+C {lab_pin.sym} 1280 1130 0 1 {name=lMP31_d lab=pm}
+C {lab_pin.sym} 1280 1100 0 1 {name=lMP31_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP13 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l133 lab=MODE}
-C {lab_pin.sym} 20 1070 0 1 {name=l134 lab=VIN}
-C {lab_pin.sym} 20 1130 0 1 {name=l135 lab=modeb}
-C {lab_pin.sym} 20 1100 0 1 {name=l136 lab=VIN}
+C {lab_pin.sym} -20 1100 0 0 {name=lMP13_g lab=MODE}
+C {lab_pin.sym} 20 1070 0 1 {name=lMP13_t lab=VIN}
+C {lab_pin.sym} 20 1130 0 1 {name=lMP13_u lab=modeb}
+C {lab_pin.sym} 20 1100 0 1 {name=lMP13_b lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 1100 0 0 {name=MN15 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 1100 0 0 {name=l137 lab=MODE}
-C {lab_pin.sym} 200 1070 0 1 {name=l138 lab=modeb}
-C {lab_pin.sym} 200 1130 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 200 1100 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN16 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1100 0 0 {name=l141 lab=MODE}
-C {lab_pin.sym} 380 1070 0 1 {name=l142 lab=pb}
-C {lab_pin.sym} 380 1130 0 1 {name=l143 lab=pbm}
-C {lab_pin.sym} 380 1100 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 1100 0 0 {name=MP14 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1100 0 0 {name=l145 lab=modeb}
-C {lab_pin.sym} 560 1070 0 1 {name=l146 lab=pb}
-C {lab_pin.sym} 560 1130 0 1 {name=l147 lab=pbm}
-C {lab_pin.sym} 560 1100 0 1 {name=l148 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MP15 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1100 0 0 {name=l149 lab=MODE}
-C {lab_pin.sym} 740 1070 0 1 {name=l150 lab=VIN}
-C {lab_pin.sym} 740 1130 0 1 {name=l151 lab=pbm}
-C {lab_pin.sym} 740 1100 0 1 {name=l152 lab=VIN}
+C {lab_pin.sym} 160 1100 0 0 {name=lMN15_g lab=MODE}
+C {lab_pin.sym} 200 1070 0 1 {name=lMN15_t lab=modeb}
+C {lab_pin.sym} 200 1130 0 1 {name=lMN15_u lab=VSS}
+C {lab_pin.sym} 200 1100 0 1 {name=lMN15_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1100 0 0 {name=MN20 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 1100 0 0 {name=lMN20_g lab=modeb}
+C {lab_pin.sym} 1640 1070 0 1 {name=lMN20_t lab=VIN}
+C {lab_pin.sym} 1640 1130 0 1 {name=lMN20_u lab=xm}
+C {lab_pin.sym} 1640 1100 0 1 {name=lMN20_b lab=VSS}
 T {output mirrors} -40 1270 0 0 0.3 0.3 {}
 T {L = 4u keeps each output within 3 % from VIN 1.45 to 2.0 V} -40 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1360 0 0 {name=MP16 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1360 0 0 {name=l153 lab=pb}
+C {lab_pin.sym} -20 1360 0 0 {name=l153 lab=pm}
 C {lab_pin.sym} 20 1330 0 1 {name=l154 lab=VIN}
 C {lab_pin.sym} 20 1390 0 1 {name=l155 lab=IB_OTA}
 C {lab_pin.sym} 20 1360 0 1 {name=l156 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 1360 0 0 {name=MP17 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 1360 0 0 {name=l157 lab=pbm}
+C {lab_pin.sym} 160 1360 0 0 {name=l157 lab=pm}
 C {lab_pin.sym} 200 1330 0 1 {name=l158 lab=VIN}
 C {lab_pin.sym} 200 1390 0 1 {name=l159 lab=IB_OTA}
 C {lab_pin.sym} 200 1360 0 1 {name=l160 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1360 0 0 {name=MP18 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1360 0 0 {name=l161 lab=pb}
+C {lab_pin.sym} 340 1360 0 0 {name=l161 lab=pm}
 C {lab_pin.sym} 380 1330 0 1 {name=l162 lab=VIN}
 C {lab_pin.sym} 380 1390 0 1 {name=l163 lab=IB_S2}
 C {lab_pin.sym} 380 1360 0 1 {name=l164 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 1360 0 0 {name=MP19 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1360 0 0 {name=l165 lab=pbm}
+C {lab_pin.sym} 520 1360 0 0 {name=l165 lab=pm}
 C {lab_pin.sym} 560 1330 0 1 {name=l166 lab=VIN}
 C {lab_pin.sym} 560 1390 0 1 {name=l167 lab=IB_S2}
 C {lab_pin.sym} 560 1360 0 1 {name=l168 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1360 0 0 {name=MP20 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1360 0 0 {name=l169 lab=pb}
+C {lab_pin.sym} 700 1360 0 0 {name=l169 lab=pm}
 C {lab_pin.sym} 740 1330 0 1 {name=l170 lab=VIN}
 C {lab_pin.sym} 740 1390 0 1 {name=l171 lab=IB_INJ}
 C {lab_pin.sym} 740 1360 0 1 {name=l172 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1360 0 0 {name=MP21 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1360 0 0 {name=l173 lab=pbm}
+C {lab_pin.sym} 880 1360 0 0 {name=l173 lab=pm}
 C {lab_pin.sym} 920 1330 0 1 {name=l174 lab=VIN}
 C {lab_pin.sym} 920 1390 0 1 {name=l175 lab=IB_INJ}
 C {lab_pin.sym} 920 1360 0 1 {name=l176 lab=VIN}
@@ -259,12 +274,12 @@ C {lab_pin.sym} 1100 1330 0 1 {name=lMP22_s lab=VIN}
 C {lab_pin.sym} 1100 1390 0 1 {name=lMP22_d lab=IB_CG}
 C {lab_pin.sym} 1100 1360 0 1 {name=lMP22_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1360 0 0 {name=MP24 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pb}
+C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pm}
 C {lab_pin.sym} 1460 1330 0 1 {name=lMP24_s lab=VIN}
 C {lab_pin.sym} 1460 1390 0 1 {name=lMP24_d lab=IB_BST}
 C {lab_pin.sym} 1460 1360 0 1 {name=lMP24_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 1360 0 0 {name=MP25 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pbm}
+C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pm}
 C {lab_pin.sym} 1640 1330 0 1 {name=lMP25_s lab=VIN}
 C {lab_pin.sym} 1640 1390 0 1 {name=lMP25_d lab=IB_BST}
 C {lab_pin.sym} 1640 1360 0 1 {name=lMP25_b lab=VIN}
