@@ -9,3 +9,4 @@
 .nodeset v(xdut.pg)=1.08      v(xdut.xcore.a)=0.86      v(xdut.xcore.d)=0.87
 .nodeset v(xdut.xcore.cgs)=0.32 v(xdut.xcore.ib_ota)=0.72 v(xdut.xcore.ib_s2)=0.79
 .nodeset v(xdut.xcore.ib_inj)=0.94 v(xdut.xcore.ib_bst)=0.93 v(xdut.xcore.ib_cg)=1.09
+.nodeset v(xdut.xcore.xbias.pb)=0.92 v(xdut.xcore.xbias.pm)=0.92 v(xdut.xcore.xbias.n1)=0.62

@@ -18,29 +18,29 @@ The bottom-plate parasitic then sits on TAP, which is driven.} 0 -400 0 0 0.3 0.
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=FB}
 C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=TAP}
-T {R_SS 2 MOhm, rhigh in 8 segments (tau about 4 us)} 300 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=R1 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {R_SS 1.5 MOhm, rhigh in 8 segments (tau about 3 us, settled inside 10 mV by 24 us at slow_cold)} 300 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=R1 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 1 {name=l3 lab=FB}
 C {lab_pin.sym} 300 -270 0 0 {name=l4 lab=bleed1}
-C {sg13g2_pr/rhigh.sym} 420 -300 0 0 {name=R2 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 420 -300 0 0 {name=R2 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=bleed1}
 C {lab_pin.sym} 420 -270 0 0 {name=l6 lab=bleed2}
-C {sg13g2_pr/rhigh.sym} 540 -300 0 0 {name=R3 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 540 -300 0 0 {name=R3 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 -330 0 1 {name=l7 lab=bleed2}
 C {lab_pin.sym} 540 -270 0 0 {name=l8 lab=bleed3}
-C {sg13g2_pr/rhigh.sym} 660 -300 0 0 {name=R4 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 -300 0 0 {name=R4 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -330 0 1 {name=l9 lab=bleed3}
 C {lab_pin.sym} 660 -270 0 0 {name=l10 lab=bleed4}
-C {sg13g2_pr/rhigh.sym} 780 -300 0 0 {name=R5 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 780 -300 0 0 {name=R5 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -330 0 1 {name=l11 lab=bleed4}
 C {lab_pin.sym} 780 -270 0 0 {name=l12 lab=bleed5}
-C {sg13g2_pr/rhigh.sym} 900 -300 0 0 {name=R6 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -300 0 0 {name=R6 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -330 0 1 {name=l13 lab=bleed5}
 C {lab_pin.sym} 900 -270 0 0 {name=l14 lab=bleed6}
-C {sg13g2_pr/rhigh.sym} 1020 -300 0 0 {name=R7 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1020 -300 0 0 {name=R7 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -330 0 1 {name=l15 lab=bleed6}
 C {lab_pin.sym} 1020 -270 0 0 {name=l16 lab=bleed7}
-C {sg13g2_pr/rhigh.sym} 1140 -300 0 0 {name=R8 w=0.5e-6 l=77e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1140 -300 0 0 {name=R8 w=0.5e-6 l=58e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -330 0 1 {name=l17 lab=bleed7}
 C {lab_pin.sym} 1140 -270 0 0 {name=l18 lab=bleed8}
 T {Precharge while RDY is low. The PMOS half passes 1.0 V at VIN 1.45 V and ss -20 C,
