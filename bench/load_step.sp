@@ -1,6 +1,6 @@
 load_step  undershoot for a 0.1 to 20 mA step
 * ---------------------------------------------------------------
-* load_step.sp  0.1 to 20 mA load step, full mode
+* load_step.sp  0.1 to 20 mA load step and release
 * ---------------------------------------------------------------
 
 .include ../spice/ldo.spice
@@ -37,8 +37,8 @@ Vpins    pin_supply 0     {vin_dc}
 * ---------------------------------------------------------------
 xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0  ldo
 
-* step at 5 us with a 1 us edge
-Vload    ctl 0            pwl(0 {load_low} 5u {load_low} 6u {load_high})
+* step at 5 us and release at 20 us, 1 us edges
+Vload    ctl 0            pwl(0 {load_low} 5u {load_low} 6u {load_high} 20u {load_high} 21u {load_low})
 CL       vout 0           100p
 Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 
@@ -53,7 +53,7 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 * ---------------------------------------------------------------
 .control
 save v(vout) v(xdut.pg) v(xdut.xcore.rdy)
-tran 5n 20u
+tran 5n 35u
 
 meas tran rdy_before min v(xdut.xcore.rdy) from=4u to=5u
 if rdy_before lt 1.0
@@ -81,6 +81,19 @@ set drop_signal      = v(xdut.pg)
 .control
 let pg_swing_mv = 1000 * drop
 echo pg_swing_mv = $&pg_swing_mv
+
+* release overshoot, the rise above the level before the release
+set drop_signal      = -v(vout)
+set drop_before_from = 19u
+set drop_at          = 20u
+set drop_to          = 35u
+.endc
+
+.include undershoot.inc
+
+.control
+let release_overshoot_mv = 1000 * drop
+echo release_overshoot_mv = $&release_overshoot_mv
 .endc
 
 .end
