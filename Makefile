@@ -10,11 +10,31 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS   := $(CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist test unit-test signoff function clean
+CORE_LEAVES := ldo_bias ldo_softstart ldo_ota ldo_stage2 ldo_injector ldo_cbank
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all netlist layout layout-png test unit-test signoff function clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(NETLIST)/ldo_core.spice
+
+# The drawn core as one netlist for LVS: its six leaves and the level
+# above them, without the estimated wire loads that the layout replaces
+$(NETLIST)/ldo_core.spice: $(CORE_LEAVES:%=$(NETLIST)/%.spice) spice/ldo_core.spice
+	cat $(CORE_LEAVES:%=$(NETLIST)/%.spice) > $@
+	grep -v -E '^(xw(fb|a|d|cgs) |\* estimated wire loads)' spice/ldo_core.spice >> $@
+
+layout: build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/ldo_core.py
+
+layout-png: doc/figures/ldo_core.png
+
+doc/figures/ldo_core.png: build/gds/ldo_core.gds layout/ldo_core_png.py
+	@mkdir -p doc/figures
+	$(KLAYOUT_ENV) klayout -zz -r layout/ldo_core_png.py
 
 # xschem writes the top level as a commented subcircuit, so the markers
 # are uncommented here and its closing .end is dropped
