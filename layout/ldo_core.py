@@ -235,6 +235,7 @@ def box(layer, x1, y1, x2, y2):
 
 
 def sq(layer, x, y, a):
+    x, y = g(x), g(y)
     box(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
 
 
@@ -242,8 +243,8 @@ def via(x, y, lo, hi):
     """A via stack from metal lo to metal hi (1..5) at (x, y)."""
     for m in range(lo, hi):
         sq("Via%d" % m, x, y, 0.19)
-        sq("Metal%d" % m, x, y, 0.31)
-        sq("Metal%d" % (m + 1), x, y, 0.31)
+        sq("Metal%d" % m, x, y, 0.31 if m < 3 else 0.4)
+        sq("Metal%d" % (m + 1), x, y, 0.31 if m < 2 else 0.4)
 
 
 def pcell(name, x, y, **params):
@@ -405,13 +406,13 @@ GAP = {"n": 1.2, "p": 1.2, "r": 1.0, "cmim": 0.6}
 
 def ring(kind, x1, y1, x2, y2, tgo):
     """Guard ring: p+ tied to VSS, or n+ in the row's NWell."""
-    for (a, b, c, e) in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
-                         (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+    for k, (a, b, c, e) in enumerate(((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                                      (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2))):
         box("Activ", a, b, c, e)
         box("Metal1", a, b, c, e)
-        n = max(1, int((max(c - a, e - b) - 0.4) / 1.0))
-        for i in range(n + 1):
-            t = i / n if n else 0.5
+        n = max(2, int((max(c - a, e - b) - 0.5) / 1.0))
+        for i in range(n + 1) if k < 2 else range(1, n):   # corners once
+            t = i / n
             sq("Cont", a + RING / 2 + t * (c - a - RING),
                b + RING / 2 + t * (e - b - RING), 0.16)
     if kind != "p":
@@ -419,7 +420,7 @@ def ring(kind, x1, y1, x2, y2, tgo):
                              (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
             box("pSD", a - 0.1, b - 0.1, c + 0.1, e + 0.1)
     else:
-        box("NWell", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+        box("NWell", x1 - 0.8, y1 - 0.8, x2 + 0.8, y2 + 0.8)
         box("pSD", x1 + RING + 0.4, y1 + RING + 0.4, x2 - RING - 0.4, y2 - RING - 0.4)
     if tgo:
         box("TGO", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
