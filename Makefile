@@ -48,7 +48,8 @@ $(NETLIST)/%.spice: xschem/%.sch
 unit-test:
 	tests/run.sh
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/ldo_core.toml
 	signoff run signoff/ldo.toml
 
 test: netlist unit-test signoff
