@@ -23,6 +23,10 @@
 # A resistor longer than LSEG is drawn as straight series segments.
 # A device that no row names goes into the leaf's rows of its kind.
 # Devices whose four nets are one net (VSS) are layout dummies.
+# To follow a change of the schematics: edit the device's line (w, l, ng);
+# add or remove a line for a new or dropped device; change the range of
+# the CC, CF, CU or CB lines for another number of units. The rows, the
+# unit array with its dummy ring, the tracks and the bus follow.
 import math
 import os
 import pya
@@ -270,7 +274,7 @@ def draw_mos(d, x, y):
     wf = d["w"] / d["ng"]
     c = pcell("nmosHV" if d["kind"] == "n" else "pmosHV", x, y,
               w=um(d["w"]), l=um(d["l"]), ng=d["ng"])
-    cols = [b for b in boxes(c, "Metal1")]
+    cols = boxes(c, "Metal1")
     pins = []
     for j, b in enumerate(cols):
         cx, cy = x + b.center().x, y + wf - 0.2
@@ -370,10 +374,7 @@ def leaf_rows(block):
                d["b"] if d["kind"] == "p" else "")
         groups.setdefault(key, []).append(d)
     for key in sorted(groups, key=lambda k: "nprc".index(k[0][0])):
-        row = []
-        for d in groups[key]:
-            row.append(d)
-        rows.append(row)
+        rows.append(groups[key])
     return rows
 
 
@@ -406,8 +407,9 @@ GAP = {"n": 1.2, "p": 1.2, "r": 1.0, "cmim": 0.6}
 
 def ring(kind, x1, y1, x2, y2, tgo):
     """Guard ring: p+ tied to VSS, or n+ in the row's NWell."""
-    for k, (a, b, c, e) in enumerate(((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
-                                      (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2))):
+    sides = ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+             (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2))
+    for k, (a, b, c, e) in enumerate(sides):
         box("Activ", a, b, c, e)
         box("Metal1", a, b, c, e)
         n = max(2, int((max(c - a, e - b) - 0.5) / 1.0))
@@ -416,8 +418,7 @@ def ring(kind, x1, y1, x2, y2, tgo):
             sq("Cont", a + RING / 2 + t * (c - a - RING),
                b + RING / 2 + t * (e - b - RING), 0.16)
     if kind != "p":
-        for (a, b, c, e) in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
-                             (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+        for (a, b, c, e) in sides:
             box("pSD", a - 0.1, b - 0.1, c + 0.1, e + 0.1)
     else:
         box("NWell", x1 - 0.8, y1 - 0.8, x2 + 0.8, y2 + 0.8)

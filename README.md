@@ -101,7 +101,7 @@ EN. The pass current never exceeds 1 mA during these start-ups at 50 uA
 
 ## 4. Use
 
-The project needs the chip machine's tools: ngspice, xschem, the
+The project needs the chip machine's tools: ngspice, xschem, KLayout, the
 ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the project's sign-off
 command (`signoff help`). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -111,8 +111,22 @@ Run the whole-circuit function bench at the typical corner:
 
     make function
 
-Run the tests as CI does (netlists, the tests of the project's own
-measurements, then `signoff run` on signoff/ldo.toml):
+Draw the core (build/gds/ldo_core.gds) and its picture
+(doc/figures/ldo_core.png):
+
+    make layout layout-png
+
+layout/ldo_core.py draws ldo_core (bias, soft-start, error amplifier,
+second stage, injector and bank) with the kit's PCells. Its tables copy
+the leaf schematics: a changed size is a change of that device's line, and
+the number of C_C, C_F or C_B units is the range of its line; the unit
+array, the rows and the routes follow. signoff/ldo_core.toml checks the
+core alone (DRC, LVS, and the injector's current per volt of VIN), and
+signoff/ldo.toml simulates the core from its extracted layout.
+
+Run the tests as CI does (netlists, the layout, the tests of the project's
+own measurements, then `signoff run` on signoff/ldo_core.toml and
+signoff/ldo.toml):
 
     make test
 
