@@ -17,7 +17,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: netlist
 
-netlist: $(NETLISTS) $(NETLIST)/ldo_core.spice
+netlist: $(NETLISTS) $(NETLIST)/ldo_core.spice bench/divider_nodeset.inc
 
 # The drawn core as one netlist for LVS: its six leaves and the level
 # above them, without the estimated wire loads that the layout replaces
@@ -35,6 +35,10 @@ layout-png: doc/figures/ldo_core.png
 doc/figures/ldo_core.png: build/gds/ldo_core.gds layout/ldo_core_png.py
 	@mkdir -p doc/figures
 	$(KLAYOUT_ENV) klayout -zz -r layout/ldo_core_png.py
+
+# committed, remade when the divider changes
+bench/divider_nodeset.inc: $(NETLIST)/ldo_divider.spice tools/divider_nodeset.py
+	python3 tools/divider_nodeset.py
 
 # xschem writes the top level as a commented subcircuit, so the markers
 # are uncommented here and its closing .end is dropped

@@ -12,8 +12,7 @@ core_injection  injector current into node a per volt of VIN
 
 .include ../spice/ldo_core.spice
 
-.param cb_code=4 va_dc=1.0
-.param cb2={floor(cb_code/4)} cb1={floor(cb_code/2)-2*floor(cb_code/4)} cb0={cb_code-2*floor(cb_code/2)}
+.param cb_code=4 out_code=8 va_dc=1.0
 
 Vin     vin 0        dc {vdd} ac 1
 Vquiet  vquiet 0     dc {vdd}
@@ -22,12 +21,11 @@ Vtap    tap 0        1.0
 Vout    vout 0       1.2
 Ven     en 0         {vdd}
 Vmode   mode 0       {vdd}
-Vcb2    cb2 0        {cb2*vdd}
-Vcb1    cb1 0        {cb1*vdd}
-Vcb0    cb0 0        {cb0*vdd}
+Vpins   pin_supply 0 {vdd}
+.include trim_pins.inc
 
-xon   vin 0 vin    ref en mode cb2 cb1 cb0 tap vout pg_on  ldo_core
-xoff  vin 0 vquiet ref en mode cb2 cb1 cb0 tap vout pg_off ldo_core
+xon   vin 0 vin    ref en mode tcb2 tcb1 tcb0 tap vout pg_on  ldo_core
+xoff  vin 0 vquiet ref en mode tcb2 tcb1 tcb0 tap vout pg_off ldo_core
 
 * the DC sources that hold node a of each copy
 Vaon   xon.a  0 dc {va_dc}

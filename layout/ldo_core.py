@@ -87,8 +87,7 @@ BLOCKS["bias"] = dict(
         ("MP19", "p", "IB_S2 pbm VIN VIN", 12, 4, 3),
         ("MP20", "p", "IB_INJ pb VIN VIN", 2, 4, 1),
         ("MP21", "p", "IB_INJ pbm VIN VIN", 6, 4, 3),
-        ("MP22", "p", "IB_CG pb VIN VIN", 2, 4, 1),
-        ("MP23", "p", "IB_CG pbm VIN VIN", 6, 4, 3),
+        ("MP22", "p", "IB_CG pb VIN VIN", 8, 4, 2),
         ("MP24", "p", "IB_BST pb VIN VIN", 4, 4, 1),
         ("MP25", "p", "IB_BST pbm VIN VIN", 12, 4, 3),
     ],
@@ -124,7 +123,7 @@ BLOCKS["ota"] = dict(
         ("DP1", "n", "VSS VSS VSS VSS", 10, 1, 1),
         ("DP2", "n", "VSS VSS VSS VSS", 10, 1, 1),
         ("MTD", "n", "IB_OTA IB_OTA VSS VSS", 4, 2, 1),
-        ("MT", "n", "TAIL IB_OTA VSS VSS", 4, 2, 1),
+        ("MT", "n", "TAIL IB_OTA VSS VSS", 6, 2, 1),
         ("M3", "p", "D D VIN VIN", 6, 1, 1, 2),
         ("M4", "p", "A D VIN VIN", 6, 1, 1, 2),
         ("MXD", "n", "IB_BST IB_BST SXD VSS", 4, 2, 1),
@@ -151,7 +150,7 @@ BLOCKS["stage2"] = dict(
         ("RZ", "rppd", "ZC A", 1, 50),
         ("MPU", "p", "PG RDY VIN VIN", 20, 0.4, 2),
     ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 42)]
-      + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 28)],
+      + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 41)],
     rows=[])
 BLOCKS["injector"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "CGS": "CGS", "A": "A",
@@ -184,7 +183,7 @@ BLOCKS["cbank"] = dict(
     ports={"VIN": "VIN_CB", "VSS": "VSS", "CGS": "CGS",
            "TRIM_CB2": "TRIM_CB2", "TRIM_CB1": "TRIM_CB1",
            "TRIM_CB0": "TRIM_CB0"},
-    devices=[("CU%d" % i, "cmim", "CGS VIN", 7) for i in range(4)] + [
+    devices=[("CU%d" % i, "cmim", "CGS VIN", 7) for i in range(6)] + [
         ("CB00", "cmim", "S0 VIN", 7),
         ("MS0", "n", "S0 TRIM_CB0 CGS VSS", 1, 0.45, 1),
         ("MG0", "n", "S0 BN0 VSS VSS", 1, 0.45, 1),
