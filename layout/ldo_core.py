@@ -12,6 +12,12 @@
 # of that net in the bus between the two columns of rows. Ports are
 # labelled on their bus lines.
 #
+# The high-impedance nets (HIGH_Z) take the tracks nearest their row,
+# each between two VSS tracks, and their bus lines lie between VSS shield
+# lines. A few fF from node a or d to a neighbour upsets the cancellation
+# of supply ripple, so no two of them, and none of them and VIN, VOUT or
+# PG, may run side by side.
+#
 # The tables below copy the leaf schematics (xschem/*.sch). Nets are the
 # leaf's own names; PORTS maps a leaf's pins onto ldo_core's nets as in
 # the core's netlist, and every other net is made local to its leaf.
@@ -208,7 +214,12 @@ BLOCKS["cbank"] = dict(
 ARRAY_UNIT = 7
 ARRAY = ["stage2.CC", "stage2.CF", "cbank.CU", "cbank.CB"]
 # Columns of rows: leaves from the bottom up; the bus lies between them.
-COLUMNS = [["bias", "softstart"], ["ota", "stage2", "injector", "cbank", "ARRAY"]]
+# Rows from the bottom up. The unit array and every row that holds a
+# high-impedance net stand in the right column, the other rows in the
+# left one, and the bus lies between them.
+ORDER = ["bias", "softstart", "ota", "stage2", "injector", "cbank", "ARRAY"]
+# Nets that must run between VSS shields, in the order of their bus lines
+HIGH_Z = ["TAP", "FB", "D", "A", "stage2/ZC", "CGS", "cbank/S2", "cbank/S1", "cbank/S0"]
 PORTS = ["VIN", "VSS", "VIN_CB", "REF", "EN", "MODE", "TRIM_CB2",
          "TRIM_CB1", "TRIM_CB0", "TAP", "VOUT", "PG"]
 
@@ -475,50 +486,89 @@ def row_nets(row):
     return nets
 
 
-rowsets = [[r for block in col for r in (array_rows() if block == "ARRAY"
-            else [s for r0 in leaf_rows(block) for s in split(r0)])]
-           for col in COLUMNS]
+def tracks(nets):
+    """Track order of a channel: shielded high-impedance nets first."""
+    high = [n for n in HIGH_Z if n in nets]
+    quiet = sorted(n for n in nets if n not in HIGH_Z)
+    if not high:
+        return quiet
+    order = ["VSS"]
+    for n in high:
+        order += [n, "VSS"]
+    return order + [n for n in quiet if n != "VSS"]
+
+
+rows = [(r, block == "ARRAY") for block in ORDER for r in (
+    array_rows() if block == "ARRAY"
+    else [s for r0 in leaf_rows(block) for s in split(r0)])]
+rowsets = [[r for r, unit in rows if not unit and not row_nets(r) & set(HIGH_Z)],
+           [r for r, unit in rows if unit or row_nets(r) & set(HIGH_Z)]]
 count = {}
 for r in rowsets[0] + rowsets[1]:
     for n in row_nets(r):
         count[n] = count.get(n, 0) + 1
-BUS = PORTS + sorted(n for n in count if count[n] > 1 and n not in PORTS)
+shared = [n for n in PORTS if n != "VSS"] + sorted(
+    n for n in count if count[n] > 1 and n not in PORTS)
 
-placed = []     # (pins, y of the channel's first track, nets)
+# Bus lines: the quiet nets with VSS last, then every high-impedance
+# net between two VSS shield lines next to the right column. Only the
+# right column holds high-impedance nets, so no track of the left column
+# runs into the shielded part of the bus.
+BUS = [n for n in shared if n not in HIGH_Z] + ["VSS"]
+SHIELDED = [n for n in HIGH_Z if n in shared]
+bus_x = {n: i * BUSP for i, n in enumerate(BUS)}
+shield_x = [(len(BUS) + 2 * i) * BUSP for i in range(len(SHIELDED) + 1)]
+bus_x.update({n: (len(BUS) + 2 * i + 1) * BUSP for i, n in enumerate(SHIELDED)})
+BUS_WIDTH = shield_x[-1] + BUSP
+
+placed = []     # (pins, y of the channel's first track, track nets)
 
 
 def draw_column(rows, x, off):
     y, wmax = 0.0, 0.0
     for r in rows:
         pins, w, h = draw_row(r, x, y)
-        nets = sorted(set(p[2] for p in pins))
+        order = tracks(set(p[2] for p in pins))
+        assert x > 0.1 or not any(n in HIGH_Z for n in order)
         ty = math.ceil((y + h + 0.9 - off) / TRACK) * TRACK + off
-        placed.append((pins, ty, nets))
-        y = max(ty + (len(nets) - 1) * TRACK + 1.2, y + h + 4.0)
+        placed.append((pins, ty, order))
+        y = max(ty + (len(order) - 1) * TRACK + 1.2, y + h + 4.0)
         wmax = max(wmax, w)
     return wmax
 
 
-x_bus = draw_column(rowsets[0], 0.0, 0.0) + 2.0
-bus_x = {n: x_bus + i * BUSP for i, n in enumerate(BUS)}
-draw_column(rowsets[1], x_bus + len(BUS) * BUSP + 1.0, TRACK / 2)
+# ---------------------------------------------------------------
+# Channels and the bus
+# ---------------------------------------------------------------
+x0_bus = draw_column(rowsets[0], 0.0, 0.0) + 2.0
+bus_x = {n: x0_bus + v for n, v in bus_x.items()}
+shield_x = [x0_bus + v for v in shield_x]
+draw_column(rowsets[1], x0_bus + BUS_WIDTH + 1.0, TRACK / 2)
 
 span = {}
-for pins, ty, nets in placed:
-    for i, n in enumerate(nets):
+for pins, ty, order in placed:
+    reach = [p[0] for p in pins] + [bus_x[n] for n in order if n in bus_x]
+    for i, n in enumerate(order):
         yt = ty + i * TRACK
-        xs = [p[0] for p in pins if p[2] == n]
+        first = order.index(n) == i
+        xs = [p[0] for p in pins if p[2] == n] if first else []
         for p in pins:
-            if p[2] == n:
+            if first and p[2] == n:
                 box("Metal2", p[0] - 0.155, p[1] - 0.155, p[0] + 0.155, yt + 0.155)
                 sq("Via2", p[0], yt, 0.19)
         if n in bus_x:
             xs.append(bus_x[n])
             sq("Via3", bus_x[n], yt, 0.19)
             span.setdefault(n, []).append(yt)
+        if n == "VSS" and len(order) > 1 and order[1] in HIGH_Z:
+            xs += [min(reach), max(reach)]
+            for xv in shield_x:
+                sq("Via3", xv, yt, 0.19)
+                span.setdefault("shield", []).append(yt)
         box("Metal3", min(xs) - 0.2, yt - 0.15, max(xs) + 0.2, yt + 0.15)
 for n, ys in span.items():
-    box("Metal4", bus_x[n] - 0.2, min(ys) - 0.2, bus_x[n] + 0.2, max(ys) + 0.2)
+    for xv in (shield_x if n == "shield" else [bus_x[n]]):
+        box("Metal4", xv - 0.2, min(ys) - 0.2, xv + 0.2, max(ys) + 0.2)
 for n in PORTS:
     yl = max(span[n])
     box("Metal4pin", bus_x[n] - 0.2, yl - 0.2, bus_x[n] + 0.2, yl + 0.2)
