@@ -120,7 +120,11 @@ layout/ldo_core.py draws ldo_core (bias, soft-start, error amplifier,
 second stage, injector and bank) with the kit's PCells. Its tables copy
 the leaf schematics: a changed size is a change of that device's line, and
 the number of C_C, C_F or C_B units is the range of its line; the unit
-array, the rows and the routes follow. signoff/ldo_core.toml checks the
+array, the rows and the routes follow. The high-impedance nets (A, D,
+CGS, FB, ZC, TAP and the bank's switch nodes) are listed in HIGH_Z and run
+between VSS shields on their tracks and on the bus, because some tens of
+fF between two of them undo the cancellation of supply ripple. A new net
+of that kind must be added to the list. signoff/ldo_core.toml checks the
 core alone (DRC, LVS, and the injector's current per volt of VIN), and
 signoff/ldo.toml simulates the core from its extracted layout.
 
