@@ -60,7 +60,7 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 * few uA. The VIN current alone would count the core's inrush at enable
 * (1.7 mA peak at tt) as pass current.
 .control
-save v(vout) v(ref) v(xdut.xcore.fb) v(xdut.xcore.xota.tail) i(vin) i(vss)
+save v(vout) v(ref) v(vin) v(xdut.pg) v(xdut.xcore.rdy) v(xdut.xcore.fb) v(xdut.xcore.xota.tail) i(vin) i(vss)
 
 alterparam mode=1
 alterparam ref_step_at=1
@@ -85,6 +85,13 @@ echo final_full_v = $&rise_final
 echo peak_full_v = $&rise_peak
 meas tran tail_min_full_v min v(xdut.xcore.xota.tail) from=1u to=41u
 meas tran ipass_max_full_a max pass_current from=1u to=41u
+
+* gate hold, the lowest PG below VIN from EN until RDY
+meas tran rdy_rise_full when v(xdut.xcore.rdy)=0.7 rise=1
+let pg_drop = v(vin) - v(xdut.pg)
+meas tran pg_drop_full_v max pg_drop from=1u to=$&rdy_rise_full
+let pg_drop_before_rdy_mv = 1000 * pg_drop_full_v
+echo pg_drop_before_rdy_mv = $&pg_drop_before_rdy_mv
 
 set cross_signal = pass_current
 set cross_level  = 1m

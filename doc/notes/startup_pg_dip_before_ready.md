@@ -21,8 +21,10 @@ The pass current peaks at 0.68 mA at 1.48 us, just after RDY rises. VOUT then ju
 
 ## 2. Cause
 
-Not yet confirmed. The PG dip coincides with the OTA output a falling by 1.37 V in 30 ns, and C_C with R_Z couples a to PG. The RDY pull-up (20 um, 0.4 um) does not hold PG against that edge.
+The old bias held its mode node pbm at VIN while disabled and switched it onto the core node pb in full mode. At enable that step ran through every output leg at once, the sinks on node a started before the OTA's PMOS load, and node a fell by 1.37 V in 30 ns, which C_C with R_Z coupled onto PG faster than the 20 um pull-up could hold it.
+
+The startup bench now prints the largest drop of PG below VIN between EN and RDY (pg_drop_before_rdy_mv, row pg_hold). With the same bench on the schematic at tt (`signoff sim` of the startup bench, 2026-12-23), the old bias gives 658 mV, 92 ns after EN, and the present bias 40.6 mV.
 
 ## 3. Fix
 
-None is applied. Every start-up row passes (t90 9.8 us, overshoot below 0.01 %), and the pass current stays below 1 mA. The dip should be removed or understood before the layout, because it lets the pass device conduct while the loop is not yet biased.
+The MODE switch was moved onto a second mirror diode that feeds the output legs only (the MODE-change note, ldo_bias: MODE change under load), and no node precharged to VIN is connected to pb any more. That removes the dip. A hold device on node a as well was tried and reduced the drop only from 40.6 to 34.5 mV, so it was not kept. Row pg_hold bounds the drop at 200 mV at every corner.
