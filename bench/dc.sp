@@ -83,6 +83,29 @@ save v(vout) v(xdut.xcore.rdy) v(xdut.xcore.xota.tail)
 +    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
 +    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids]
 
+* injector and boost sink devices
+set margin_inj_nmos = ( mb1 mb2 mcg msk mno1 mno2 mno3 mno4 )
+set margin_inj_pmos = ( mpx mpo )
+set margin_ota_nmos = ( mx1a mx1b mx2a mx2b )
+foreach device $margin_inj_nmos
+  save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss]
+end
+foreach device $margin_inj_pmos
+  save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss]
+end
+foreach device $margin_ota_nmos
+  save @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss]
+end
+
+* running extremes and sweep counter
+* They are made in the const plot, so that every sweep's plot can update
+* them.
+setplot const
+let dc_vout_min = 0
+let dc_vout_max = 0
+let dc_rdy_min = 0
+let edge_index = 0
+
 * tail headroom at the lowest supply and largest load
 * A cold operating point at VIN 1.45 V and full load fell back to a
 * transient operating point 0.12 V low, so the supply is swept down from
@@ -97,8 +120,6 @@ let dc_tail_margin = dc_tail_vds - dc_tail_vdsat
 let dc_tail_ids = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids][dc_last]
 let dc_rdy = v(xdut.xcore.rdy)[dc_last]
 let dc_vout = v(vout)[dc_last]
-set low_line_vout = "$&dc_vout"
-set low_line_rdy = "$&dc_rdy"
 echo "vout_low_line_v = $&dc_vout"
 echo "rdy_low_line_v = $&dc_rdy"
 echo "tail_v = $&dc_tail_v"
@@ -107,94 +128,63 @@ echo "tail_vdsat_v = $&dc_tail_vdsat"
 echo "tail_margin_v = $&dc_tail_margin"
 echo "tail_ids_a = $&dc_tail_ids"
 
+* saturation margins at the same point
+* V_DS - V_DSsat, with magnitudes for the PMOS
+foreach device $margin_inj_nmos
+  let dc_margin = @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds][dc_last]
++   - @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+  echo "inj_{$device}_margin_v = $&dc_margin"
+end
+foreach device $margin_inj_pmos
+  let dc_margin = abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds][dc_last])
++   - abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss][dc_last])
+  echo "inj_{$device}_margin_v = $&dc_margin"
+end
+foreach device $margin_ota_nmos
+  let dc_margin = @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds][dc_last]
++   - @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+  echo "ota_{$device}_margin_v = $&dc_margin"
+end
+
+* extremes seeded with the headroom point
+let dc_vout_min = dc_vout
+let dc_vout_max = dc_vout
+let dc_rdy_min = dc_rdy
+
 * line and load sweeps
 * The four sweeps walk round the edge of the line and load range, each
-* starting where the last one ended. The first point of a sweep is solved
-* cold and fell back to a false solution up to 0.3 V low, so it is dropped.
-* The point it repeats is the last one of the sweep before, and the first
-* one of all is the headroom point above.
+* starting where the last one ended, with the other source held at its
+* edge. The first point of a sweep is solved cold and fell back to a false
+* solution up to 0.3 V low, so it is dropped. The point it repeats is the
+* last one of the sweep before, and the first one of all is the headroom
+* point above.
 let dc_load_step = ($dc_load_max - 50u)/8
 set dc_step = "$&dc_load_step"
 
-dc vin 1.45 2.0 0.05
-let edge_end = length(v(vout)) - 1
-let edge_vout = v(vout)[1,$&edge_end]
-let edge_rdyv = v(xdut.xcore.rdy)[1,$&edge_end]
-let edge_low = vecmin(edge_vout)
-let edge_high = vecmax(edge_vout)
-let edge_ready = vecmin(edge_rdyv)
-set edge_min0 = "$&edge_low"
-set edge_max0 = "$&edge_high"
-set edge_rdy0 = "$&edge_ready"
+set edge_swept = ( vin   vload         vin   vload        )
+set edge_start = ( 1.45  $dc_load_max  2.0   50u          )
+set edge_stop  = ( 2.0   50u           1.45  $dc_load_max )
+set edge_step  = ( 0.05  -$dc_step     -0.05 $dc_step     )
+set edge_held  = ( vload vin           vload vin          )
+set edge_level = ( $dc_load_max 2.0    50u   1.45         )
 
-alter vin dc=2.0
-dc vload $dc_load_max 50u -$dc_step
-let edge_end = length(v(vout)) - 1
-let edge_vout = v(vout)[1,$&edge_end]
-let edge_rdyv = v(xdut.xcore.rdy)[1,$&edge_end]
-let edge_low = vecmin(edge_vout)
-let edge_high = vecmax(edge_vout)
-let edge_ready = vecmin(edge_rdyv)
-set edge_min1 = "$&edge_low"
-set edge_max1 = "$&edge_high"
-set edge_rdy1 = "$&edge_ready"
-
-alter vload dc=50u
-dc vin 2.0 1.45 -0.05
-let edge_end = length(v(vout)) - 1
-let edge_vout = v(vout)[1,$&edge_end]
-let edge_rdyv = v(xdut.xcore.rdy)[1,$&edge_end]
-let edge_low = vecmin(edge_vout)
-let edge_high = vecmax(edge_vout)
-let edge_ready = vecmin(edge_rdyv)
-set edge_min2 = "$&edge_low"
-set edge_max2 = "$&edge_high"
-set edge_rdy2 = "$&edge_ready"
-
-alter vin dc=1.45
-dc vload 50u $dc_load_max $dc_step
-let edge_end = length(v(vout)) - 1
-let edge_vout = v(vout)[1,$&edge_end]
-let edge_rdyv = v(xdut.xcore.rdy)[1,$&edge_end]
-let edge_low = vecmin(edge_vout)
-let edge_high = vecmax(edge_vout)
-let edge_ready = vecmin(edge_rdyv)
-set edge_min3 = "$&edge_low"
-set edge_max3 = "$&edge_high"
-set edge_rdy3 = "$&edge_ready"
-
-let edge_min = vector(4)
-let edge_max = vector(4)
-let edge_rdy = vector(4)
-let edge_min[0] = $edge_min0
-let edge_min[1] = $edge_min1
-let edge_min[2] = $edge_min2
-let edge_min[3] = $edge_min3
-let edge_max[0] = $edge_max0
-let edge_max[1] = $edge_max1
-let edge_max[2] = $edge_max2
-let edge_max[3] = $edge_max3
-let edge_rdy[0] = $edge_rdy0
-let edge_rdy[1] = $edge_rdy1
-let edge_rdy[2] = $edge_rdy2
-let edge_rdy[3] = $edge_rdy3
-let vout_min_v = vecmin(edge_min)
-let vout_max_v = vecmax(edge_max)
-let dc_rdy_min = vecmin(edge_rdy)
-let low_line_vout = $low_line_vout
-let low_line_rdy = $low_line_rdy
-if low_line_vout lt vout_min_v
-  let vout_min_v = low_line_vout
+let edge_index = 1
+while edge_index le 4
+  set edge = "$&edge_index"
+  alter $edge_held[$edge] dc=$edge_level[$edge]
+  dc $edge_swept[$edge] $edge_start[$edge] $edge_stop[$edge] $edge_step[$edge]
+  let edge_end = length(v(vout)) - 1
+  let edge_vout = v(vout)[1,$&edge_end]
+  let edge_rdy = v(xdut.xcore.rdy)[1,$&edge_end]
+  let dc_vout_min = min(dc_vout_min, vecmin(edge_vout))
+  let dc_vout_max = max(dc_vout_max, vecmax(edge_vout))
+  let dc_rdy_min = min(dc_rdy_min, vecmin(edge_rdy))
+  let edge_index = edge_index + 1
 end
-if low_line_vout gt vout_max_v
-  let vout_max_v = low_line_vout
-end
-if low_line_rdy lt dc_rdy_min
-  let dc_rdy_min = low_line_rdy
-end
+
 echo "rdy_min_v = $&dc_rdy_min"
-echo "vout_min_v = $&vout_min_v"
-echo "vout_max_v = $&vout_max_v"
+echo "vout_min_v = $&dc_vout_min"
+echo "vout_max_v = $&dc_vout_max"
 .endc
 
 .end
