@@ -38,3 +38,8 @@ function: netlist
 
 clean:
 	rm -rf build
+
+# shortest benches at the range crossings, outside CI
+.PHONY: crossings
+crossings: netlist
+	signoff run crossings/ldo_crossings.toml -j 8
