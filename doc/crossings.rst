@@ -1,0 +1,168 @@
+.. ---------------------------------------------------------------
+.. crossings.rst  shortest benches at the range crossings
+.. ---------------------------------------------------------------
+
+Range crossings
+===============
+
+1. Corners
+----------
+
+The sign-off corners pair slow transistors with the lowest supply, cold
+and worst-case passives (slow_cold), and fast transistors with the highest
+supply, heat and best-case passives (fast_hot). The specification's ranges
+allow six more combinations of the same ends, listed in the table below.
+Each block's shortest bench is run once at each of them, outside CI, from
+crossings/ldo_crossings.toml. The passives column sets the rppd and rhigh
+resistors, the MIM capacitors and the HBT together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - VIN (V)
+     - Passives
+   * - slow_cold_1v45_bcs
+     - ss
+     - -20
+     - 1.45
+     - bcs
+   * - slow_cold_2v0_wcs
+     - ss
+     - -20
+     - 2.0
+     - wcs
+   * - slow_cold_2v0_bcs
+     - ss
+     - -20
+     - 2.0
+     - bcs
+   * - fast_hot_1v45_bcs
+     - ff
+     - 85
+     - 1.45
+     - bcs
+   * - fast_hot_1v45_wcs
+     - ff
+     - 85
+     - 1.45
+     - wcs
+   * - fast_hot_2v0_wcs
+     - ff
+     - 85
+     - 2.0
+     - wcs
+
+2. Benches and rows
+-------------------
+
+The benches and the blocks they stand for are given below. Their rows
+restate the specification's limits and the design-review rows of the
+sign-off configuration under the same names, without the mismatch rows.
+The rejection rows set VIN to 1.6 and 2.0 V themselves and the dropout row
+sets 1.45 V, so at those benches the crossing contributes its process,
+temperature and passives only. The saturation margins of the dc bench are
+reported without a limit, because the specification sets none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Block
+     - Rows
+   * - bias_start
+     - ldo_bias
+     - bias_startup, ramp_overshoot
+   * - startup
+     - ldo_softstart
+     - startup_full, startup_low, overshoot_full, overshoot_low
+   * - stability
+     - ldo_ota, ldo_stage2
+     - pm_full, pm_low, ring_full, ring_low
+   * - psr
+     - ldo_injector, ldo_cbank
+     - psr_100k, psr_2m5 and psr_dc (stretch)
+   * - dropout
+     - ldo_pass
+     - dropout_error
+   * - dc
+     - ldo_divider
+     - vout_trimmed_min, vout_trimmed_max, saturation margins (reported)
+   * - fb_pole
+     - ldo_divider
+     - pm_full_tap_tree, pm_full_tap_bypassed, fb_pole_tap_tree,
+       fb_pole_tap_bypassed
+
+The fb_pole bench covers the tap tree at ss, -20 C and VIN 2.0 V, where its
+PMOS switches are weakest, in full mode at 1 mA. The loop is broken at TAP
+as in the stability bench. Because C_FF cancels the TAP pole in the
+transfer from VOUT to FB, the pole is taken from the impedance of TAP to
+ground with VOUT held, C_FF included (fb_pole_hz). The bench also prints
+the transfer's gain range from 10 Hz to 1 GHz and its phase at the loop
+crossover. The bypassed case shorts the selected string tap to TAP with
+1 mOhm, which is a bench element for this diagnostic only and never part of
+the regulator. Its margin row is a stretch row and its pole rows are
+reported only.
+
+3. Results
+----------
+
+.. include:: crossings_results.rst
+
+4. Failures
+-----------
+
+The run named in section 3 (``signoff run crossings/ldo_crossings.toml
+-j 3`` on 2026-12-23, the commands of ``make crossings`` at a lower core
+count) ends in SIGNOFF FAIL. The cases below fail or give no figure.
+
+- pm_full fails at ff, 85 C, VIN 1.45 V with bcs passives and 50 uA, with
+  39.9 degrees. This is the 50 uA margin at fast_hot (design review R13).
+  The other 50 uA points have 47.4 to 59.3 degrees.
+- In low-power mode at ss, -20 C, VIN 1.45 V with bcs passives, the
+  operating point does not regulate. FB sits 45 to 47 mV off the divider
+  tap, so the stability bench (pm_low, ring_low at every load) and the dc
+  bench (vout_trimmed_min and vout_trimmed_max in mode 0, and the margins)
+  quit without a figure. The dc bench fails the same way at slow_cold in
+  mode 0 (VOUT 0.909 V).
+- At the three ff crossings the rejection bench quits at VIN 2.0 V,
+  because FB sits 6.7 to 66 mV off the tap at the operating point.
+  psr_100k, psr_2m5 and psr_dc have no figure there.
+- psr_2m5 misses its stretch limit at ss, -20 C with wcs passives and
+  VIN 1.6 V (-19.8 dB). psr_dc misses its stretch limit at every crossing
+  (-46.2 to -51.1 dB).
+- MSK of the injector is in triode in full mode at VIN 1.45 V and 20 mA
+  with bcs passives and at ff with wcs passives. Its V_DS - V_DSsat is
+  -0.024 V (ss, bcs), -0.059 V (ff, bcs) and -0.010 V (ff, wcs). The
+  specification sets no limit on it, and the design review asks for
+  margin on every injector device (R10).
+- bias_startup is 0 us at every crossing, because the row counts from the
+  end of the 10 us supply ramp (design review R19), so it shows nothing.
+
+Every other row is met at every crossing where it ran. ngspice reached
+some operating points only by its transient fallback in these runs: dc
+(ff with wcs passives in full mode, ss at 2.0 V in low-power mode),
+dropout (ff with wcs passives), startup (ff, 2.0 V, wcs) and the three
+rejection runs above. The figures of those runs may be taken off
+equilibrium.
+
+The tap tree costs no phase at ss, -20 C and VIN 2.0 V. With the tree in
+place the TAP pole is 1.58 MHz (wcs) and 2.09 MHz (bcs), against 2.45 and
+3.40 MHz with the tree shorted, and C_FF cancels it. The transfer from
+VOUT to FB stays within 0.94 and 1.11 of its 10 Hz value up to 1 GHz, and
+its phase at the loop crossover (1.39 and 2.09 MHz) is +0.25 and -0.37
+degrees with the tree, against -1.24 and -2.27 degrees shorted. The margin
+is 99.4 and 96.8 degrees with the tree, and 97.8 and 94.8 degrees shorted,
+because C_FF is sized against the capacitance that the tree adds at TAP.
+
+5. Regeneration
+---------------
+
+The circuit is still being tuned, so the run will be repeated on the final
+circuit. The results section is generated from the run's table of values
+and the failures section is then rewritten by hand::
+
+    make crossings
+    tools/crossings_tables.py "make crossings, DATE" > doc/crossings_results.rst
