@@ -129,7 +129,10 @@ count) ends in SIGNOFF FAIL. The cases below fail or give no figure.
   mode 0 (VOUT 0.909 V).
 - At the three ff crossings the rejection bench quits at VIN 2.0 V,
   because FB sits 6.7 to 66 mV off the tap at the operating point.
-  psr_100k, psr_2m5 and psr_dc have no figure there.
+  psr_100k, psr_2m5 and psr_dc have no figure there. The same run at the
+  sign-off corner fast_hot fails in the same way (``signoff sim
+  signoff/ldo.toml psr --corner fast_hot --samples 0 --at vdd=2.0``,
+  2026-12-23, FB 6.7 mV off the tap).
 - psr_2m5 misses its stretch limit at ss, -20 C with wcs passives and
   VIN 1.6 V (-19.8 dB). psr_dc misses its stretch limit at every crossing
   (-46.2 to -51.1 dB).
