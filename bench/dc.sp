@@ -75,7 +75,6 @@ destroy all
 .endc
 
 .include trim.inc
-.include op_check.inc
 
 * ---------------------------------------------------------------
 * Line and load

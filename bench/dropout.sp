@@ -56,7 +56,6 @@ Rp_vdd   p_vdd 0          1meg
 .include core_nodeset.inc
 
 .include trim.inc
-.include op_check.inc
 
 * ---------------------------------------------------------------
 * Trimmed value and error

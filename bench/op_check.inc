@@ -5,7 +5,10 @@
 
 * A transient operating point can stop with C_SS still charged and VOUT
 * off target, and every later analysis would be linearised there. The
-* bench quits instead.
+* bench quits instead. The dc and dropout benches reach their points by
+* supply sweeps from the trim supply and do not include this check,
+* because a direct operating point at VIN 1.45 V and 20 mA can land on a
+* second, non-regulating solution near VOUT = 1.0 V.
 destroy all
 op
 let op_vout = 1e99
