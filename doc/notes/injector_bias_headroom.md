@@ -21,3 +21,7 @@ The table below gives the injector's nodes at 20 mA, full mode, C_B code 4 (oper
 | slow_cold, 1.6 V | 0.350 | 1.188 | 0.710 | -36.4 | -26.7 |
 
 The psr bench at slow_cold (`signoff sim signoff/ldo.toml psr --corner slow_cold --samples 0`, 2026-12-23, before C_F was raised) then gave -37.3 and -39.4 dB at 100 kHz and -19.8 and -21.3 dB at 2.5 MHz for VIN 1.6 and 2.0 V, with the best C_B code 3 at 1.6, 1.8 and 2.0 V.
+
+## 4. Sink margin
+
+The dc bench's saturation margins then showed MSK just in triode at 1.45 V (V_DS - V_DSsat of -0.012 V at tt and -0.065 V at fast_hot on trial decks). The sink units (MB1, MSK, MNO1 to MNO4) were widened from 2/2 to 4/2 and RG5 added, which lifts CGS to about 0.40 V. On the same trial decks MSK then has +0.08, +0.12 and +0.03 V at tt, slow_cold and fast_hot (1.8 V, 1 mA), and MCG keeps about +0.03 V at slow_cold and VIN 1.45 V.
