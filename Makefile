@@ -68,3 +68,4 @@ clean:
 .PHONY: crossings
 crossings: netlist
 	signoff run crossings/ldo_crossings.toml -j 8
+	signoff run crossings/ldo_margins.toml -j 8

@@ -52,13 +52,13 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 * land on the bias core's zero-current state or fail to converge, and
 * would not show the start-up circuit at work.
 .control
-save v(vin) v(vout) v(xdut.xcore.xbias.nr) v(xdut.xcore.rdy)
+save v(vin) v(vout) v(xdut.xcore.nr) v(xdut.xcore.rdy)
 let bias_stop  = bias_ramp + 30u
 let bias_step  = bias_ramp/1000
 let bias_final = bias_ramp + 26u
 tran $&bias_step $&bias_stop uic
 
-set settle_signal     = v(xdut.xcore.xbias.nr)
+set settle_signal     = v(xdut.xcore.nr)
 set settle_from       = $&bias_count_from
 set settle_final_from = $&bias_final
 set settle_to         = $&bias_stop

@@ -8,7 +8,7 @@ dc  trimmed VOUT over line and load
 * ---------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------
-.param mode=1 iload=1m
+.param mode=1 iload=1m margins=0
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 * These expressions have no spaces because the sign-off tool reads only
 * the first word after an equals sign when it looks for row parameters.
@@ -16,6 +16,7 @@ dc  trimmed VOUT over line and load
 .param mode_bit={trimming>0.5?1:mode}
 .param load_dc={trimming>0.5?trim_iload:iload}
 .param load_max={mode > 0.5 ? 20m : 2m}
+.csparam dc_margins={margins}
 
 * ---------------------------------------------------------------
 * Supply
@@ -80,22 +81,26 @@ destroy all
 * Line and load
 * ---------------------------------------------------------------
 .control
-save v(vout) v(xdut.xcore.rdy) v(xdut.xcore.xota.tail)
-+    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
-+    @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids]
+save v(vout) v(xdut.xcore.rdy) v(xdut.xcore.tail)
 
-* injector and boost sink devices
+* device margins, schematic runs only
+* The extracted core renumbers its devices, so their operating points can
+* be read only when the leaves are simulated from their schematics, and
+* the configuration asks for them with margins = 1.
 set margin_inj_nmos = ( mb1 mb2 mcg msk mno1 mno2 mno3 mno4 )
 set margin_inj_pmos = ( mpx mpo )
 set margin_ota_nmos = ( mx1a mx1b mx2a mx2b )
-foreach device $margin_inj_nmos
-  save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss]
-end
-foreach device $margin_inj_pmos
-  save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss]
-end
-foreach device $margin_ota_nmos
-  save @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss]
+if dc_margins gt 0.5
+  save @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
+  foreach device $margin_inj_nmos
+    save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss]
+  end
+  foreach device $margin_inj_pmos
+    save @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds] @n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss]
+  end
+  foreach device $margin_ota_nmos
+    save @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds] @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss]
+  end
 end
 
 * running extremes and sweep counter
@@ -114,37 +119,34 @@ let edge_index = 0
 alter vload dc=$dc_load_max
 dc vin 1.8 1.45 -0.05
 let dc_last = length(v(vout)) - 1
-let dc_tail_v = v(xdut.xcore.xota.tail)[dc_last]
-let dc_tail_vds = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds][dc_last]
-let dc_tail_vdsat = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss][dc_last]
-let dc_tail_margin = dc_tail_vds - dc_tail_vdsat
-let dc_tail_ids = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[ids][dc_last]
+let dc_tail_v = v(xdut.xcore.tail)[dc_last]
 let dc_rdy = v(xdut.xcore.rdy)[dc_last]
 let dc_vout = v(vout)[dc_last]
 echo "vout_low_line_v = $&dc_vout"
 echo "rdy_low_line_v = $&dc_rdy"
 echo "tail_v = $&dc_tail_v"
-echo "tail_vds_v = $&dc_tail_vds"
-echo "tail_vdsat_v = $&dc_tail_vdsat"
-echo "tail_margin_v = $&dc_tail_margin"
-echo "tail_ids_a = $&dc_tail_ids"
 
 * saturation margins at the same point
 * V_DS - V_DSsat, with magnitudes for the PMOS
-foreach device $margin_inj_nmos
-  let dc_margin = @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds][dc_last]
-+   - @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss][dc_last]
-  echo "inj_{$device}_margin_v = $&dc_margin"
-end
-foreach device $margin_inj_pmos
-  let dc_margin = abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds][dc_last])
-+   - abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss][dc_last])
-  echo "inj_{$device}_margin_v = $&dc_margin"
-end
-foreach device $margin_ota_nmos
-  let dc_margin = @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds][dc_last]
-+   - @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss][dc_last]
-  echo "ota_{$device}_margin_v = $&dc_margin"
+if dc_margins gt 0.5
+  let dc_margin = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds][dc_last]
++   - @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss][dc_last]
+  echo "tail_margin_v = $&dc_margin"
+  foreach device $margin_inj_nmos
+    let dc_margin = @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds][dc_last]
++     - @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+    echo "inj_{$device}_margin_v = $&dc_margin"
+  end
+  foreach device $margin_inj_pmos
+    let dc_margin = abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds][dc_last])
++     - abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss][dc_last])
+    echo "inj_{$device}_margin_v = $&dc_margin"
+  end
+  foreach device $margin_ota_nmos
+    let dc_margin = @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds][dc_last]
++     - @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+    echo "ota_{$device}_margin_v = $&dc_margin"
+  end
 end
 
 * extremes seeded with the headroom point

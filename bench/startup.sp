@@ -60,7 +60,7 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 * few uA. The VIN current alone would count the core's inrush at enable
 * (1.7 mA peak at tt) as pass current.
 .control
-save v(vout) v(ref) v(vin) v(xdut.pg) v(xdut.xcore.rdy) v(xdut.xcore.fb) v(xdut.xcore.xota.tail) i(vin) i(vss)
+save v(vout) v(ref) v(vin) v(xdut.pg) v(xdut.xcore.rdy) v(xdut.xcore.fb) v(xdut.xcore.tail) i(vin) i(vss)
 
 alterparam mode=1
 alterparam ref_step_at=1
@@ -83,7 +83,7 @@ echo t90_full_us = $&t90_full_us
 echo overshoot_full_pct = $&overshoot_full_pct
 echo final_full_v = $&rise_final
 echo peak_full_v = $&rise_peak
-meas tran tail_min_full_v min v(xdut.xcore.xota.tail) from=1u to=41u
+meas tran tail_min_full_v min v(xdut.xcore.tail) from=1u to=41u
 meas tran ipass_max_full_a max pass_current from=1u to=41u
 
 * gate hold, the lowest PG below VIN from EN until RDY
@@ -127,7 +127,7 @@ echo t90_restart_us = $&t90_restart_us
 echo overshoot_restart_pct = $&overshoot_restart_pct
 echo final_restart_v = $&rise_final
 echo peak_restart_v = $&rise_peak
-meas tran tail_min_restart_v min v(xdut.xcore.xota.tail) from=46u to=86u
+meas tran tail_min_restart_v min v(xdut.xcore.tail) from=46u to=86u
 meas tran ipass_max_restart_a max pass_current from=46u to=86u
 
 set cross_signal = pass_current
@@ -183,7 +183,7 @@ echo t90_low_us = $&t90_low_us
 echo overshoot_low_pct = $&overshoot_low_pct
 echo final_low_v = $&rise_final
 echo peak_low_v = $&rise_peak
-meas tran tail_min_low_v min v(xdut.xcore.xota.tail) from=1u to=41u
+meas tran tail_min_low_v min v(xdut.xcore.tail) from=1u to=41u
 meas tran ipass_max_low_a max pass_current from=1u to=41u
 
 set cross_signal = pass_current

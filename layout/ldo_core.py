@@ -44,7 +44,8 @@ BLOCKS = {}
 BLOCKS["bias"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "EN": "EN", "MODE": "MODE",
            "RDY": "RDY", "IB_OTA": "IB_OTA", "IB_S2": "IB_S2",
-           "IB_INJ": "IB_INJ", "IB_CG": "IB_CG", "IB_BST": "IB_BST"},
+           "IB_INJ": "IB_INJ", "IB_CG": "IB_CG", "IB_BST": "IB_BST",
+           "nr": "NR"},
     devices=[
         ("MN1", "n", "n1 n1 VSS VSS", 4, 2, 1),
         ("MN2a", "n", "pb n1 nr VSS", 4, 2, 1),
@@ -125,7 +126,8 @@ BLOCKS["softstart"] = dict(
     rows=[])
 BLOCKS["ota"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "REF": "REF", "FB": "FB",
-           "A": "A", "D": "D", "IB_OTA": "IB_OTA", "IB_BST": "IB_BST"},
+           "A": "A", "D": "D", "IB_OTA": "IB_OTA", "IB_BST": "IB_BST",
+           "TAIL": "TAIL"},
     devices=[
         ("M1", "n", "D REF TAIL VSS", 20, 1, 2, 2),
         ("M2", "n", "A FB TAIL VSS", 20, 1, 2, 2),

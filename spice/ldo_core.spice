@@ -5,11 +5,13 @@
 .subckt ldo_core VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG
 
 * bias and start-up
-xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST  ldo_bias
+* NR and TAIL are brought up so that benches can probe them by the same
+* name in the schematic and in the extracted core
+xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST NR  ldo_bias
 xss      VIN VSS TAP REF FB RDY                            ldo_softstart
 
 * regulation loop
-xota     VIN VSS REF FB A D IB_OTA IB_BST                  ldo_ota
+xota     VIN VSS REF FB A D IB_OTA IB_BST TAIL             ldo_ota
 xstage2  VIN VSS A D PG VOUT RDY IB_S2                     ldo_stage2
 
 * capacitor cancellation

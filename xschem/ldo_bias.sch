@@ -17,6 +17,7 @@ C {iopin.sym} -360 -180 0 0 {name=p7 lab=IB_S2}
 C {iopin.sym} -360 -160 0 0 {name=p8 lab=IB_INJ}
 C {iopin.sym} -360 -140 0 0 {name=p9 lab=IB_CG}
 C {iopin.sym} -360 -120 0 0 {name=p10 lab=IB_BST}
+C {iopin.sym} -360 -100 0 0 {name=p11 lab=nr}
 T {beta multiplier} -40 -290 0 0 0.3 0.3 {}
 T {K = 8 as separate MN2 instances, R1 sets 0.5 uA a branch. v(nr) is proportional to the core current} -40 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -15,6 +15,7 @@ C {opin.sym} -380 -340 0 0 {name=p5 lab=A}
 C {iopin.sym} -380 -320 0 0 {name=p6 lab=D}
 C {iopin.sym} -380 -300 0 0 {name=p7 lab=IB_OTA}
 C {iopin.sym} -380 -280 0 0 {name=p8 lab=IB_BST}
+C {iopin.sym} -380 -260 0 0 {name=p9 lab=TAIL}
 T {input pair} -20 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l1 lab=D}
