@@ -141,7 +141,9 @@ by ``make crossings`` and recorded in doc/crossings.rst.
      - The injector fix of R10 removed the main cause. Every bench seeds
        the divider string (generated include) and the core's nets, and
        the regulating benches quit unless VOUT is within 0.1 V of 1.2 V
-       and FB within 1 mV of the tap (bench/op_check.inc).
+       and FB within 1 mV of the tap (bench/op_check.inc). Where ngspice
+       still falls back to its transient operating point, that runs for
+       100 us, so the soft-start capacitor settles before the check.
      - every bench at every corner (CI); the check caught a transient
        operating point at fast_hot, 20 mA, before the core's nets were
        seeded
