@@ -7,7 +7,9 @@
 * Newton otherwise lands near it at VIN 1.45 V. Nets inside the bias and
 * the soft-start are named once as in the schematic and once as in the
 * extracted core, and carry plain numbers, because ngspice refuses an
-* expression on a node that does not exist.
+* expression on a node that does not exist. The benches that start with
+* EN low (function, startup) do without them, because there the guesses
+* are far from the disabled state and stopped their operating point.
 
 .nodeset v(xdut.pg)={vin_dc-0.62}     v(xdut.xcore.a)={vin_dc-0.90}  v(xdut.xcore.d)={vin_dc-0.88}
 .nodeset v(xdut.xcore.rdy)={vin_dc}   v(xdut.xcore.cgs)=0.40         v(xdut.xcore.ib_cg)=1.19

@@ -48,7 +48,6 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 
 .nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
 .include divider_nodeset.inc
-.include core_nodeset.inc
 .include trim.inc
 
 * ---------------------------------------------------------------
