@@ -176,6 +176,7 @@ BLOCKS["injector"] = dict(
         ("RG3", "rhigh", "SG3 SG4", 0.5, 25),
         ("RG4", "rhigh", "SG4 SG5", 0.5, 25),
         ("RG5", "rhigh", "SG5 VSS", 0.5, 25),
+        ("CDG", "cmim", "IB_CG VSS", 26),
         ("MCG", "n", "X IB_CG CGS VSS", 2, 1, 1),
         ("MSK", "n", "CGS IB_INJ SK1 VSS", 4, 2, 1),
         ("RK1", "rhigh", "SK1 SK1M", 0.5, 25),

@@ -125,3 +125,7 @@ C {lab_pin.sym} 880 530 0 0 {name=l70 lab=SO4M}
 C {sg13g2_pr/rhigh.sym} 880 620 0 0 {name=RO4B w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 590 0 0 {name=l71 lab=SO4M}
 C {lab_pin.sym} 880 650 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CDG w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1400 70 0 0 {name=lCDG_t lab=IB_CG}
+C {lab_pin.sym} 1400 130 0 0 {name=lCDG_b lab=VSS}
+T {1 pF holds MCG's gate still, so that it stays a common gate at 2.5 MHz} 1440 140 0 0 0.2 0.2 {}
