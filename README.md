@@ -134,6 +134,13 @@ signoff/ldo.toml):
 
     make test
 
+Run the shortest bench of each block at the crossings of the
+specification's ranges, and the device saturation margins at the
+sign-off corners, both on the leaf schematics and outside CI (about
+30 minutes on 8 cores; doc/crossings.rst records the results):
+
+    make crossings
+
 `.ci/run` installs what is missing, runs `make test` and prints
 signoff/pending. tools/loop_bode.py redraws the loop-gain figure of the
 loop note; it needs matplotlib, installed with pip.
