@@ -49,55 +49,81 @@ VIN.
 | TRIM_CB[2:0] | input | C_B code 0 to 7 |
 | TRIM_OUT[3:0] | input | output code 0 to 15, 5 mV a step, code 8 nominal |
 
-## 3. Results at the typical corner
+## 3. Results
 
-The table below gives every locked row at the typical corner (tt, 27 C,
-VIN 1.8 V unless the row sets it). Each figure comes from the transistor
-schematics with estimated wire loads, in the `signoff run` of
-signoff/ldo.toml made for this revision on 2026-12-22 (its table is
-build/signoff/ldo/spec/values.csv), with the codes chosen by the trim
-procedure inside each bench (C_B code 3, output code 8 or 9).
-signoff/pending lists the rows that miss at another corner or under
-mismatch.
+The table below gives every row of signoff/ldo.toml at each corner, with
+the worst of the row's load, mode and supply points, and the worst of the
+ten mismatch samples (at tt) where the row has them. Every figure comes
+from the whole `signoff run signoff/ldo.toml` started on 2026-12-23 at
+05:44 UTC on this revision, with ldo_core (bias, soft-start, OTA, second
+stage, injector and C_B bank) simulated from the netlist extracted from
+its drawn layout, and the pass device and divider from their schematics
+with estimated wire loads. Sign-off labels such mixed runs "schematic".
+The codes are those chosen by the trim procedure inside each bench (C_B
+code 4 at every corner, output code 8 or 9). signoff/pending gives the
+reason for every row that misses.
 
-| Row | Limit | tt | Status at tt |
-|---|---|---|---|
-| function_tt | at most 20 mV | 18.1 mV | met |
-| vout_trimmed_min, full / low power | at least 1.18 V | 1.1953 / 1.1911 V | met |
-| vout_trimmed_max, full / low power | at most 1.22 V | 1.2000 / 1.1984 V | met |
-| vout_untrimmed_spread (10 samples) | reported | sigma 17.1 mV | stretch |
-| dropout_error, VIN 1.45 V | at most 1.5 % | 0.19 % | met |
-| psr_100k, VIN 1.6 / 2.0 V | at most -30 dB | -31.5 / -35.6 dB | met |
-| psr_2m5, VIN 1.6 / 2.0 V | at most -20 dB | -8.6 / -24.1 dB | stretch, missed at 1.6 V |
-| psr_dc, VIN 1.6 / 2.0 V | at most -60 dB | -45.9 / -39.3 dB | stretch, missed |
-| pm_full, 50 uA / 200 uA / 1 mA / 5 mA / 20 mA | at least 45 deg | 50.1 / 79.9 / 96.2 / 99.9 / 100.5 deg | met |
-| pm_low, 50 uA / 500 uA / 2 mA | at least 45 deg | 76.3 / 94.8 / 96.5 deg | met |
-| undershoot, 0.1 to 20 mA in 1 us | at most 200 mV | 208.5 mV | missed |
-| iq_full / iq_low, 50 uA | at most 180 / 45 uA | 119.7 / 35.9 uA | met |
-| startup_full / startup_low | at most 20 us | 9.76 / 9.82 us | met |
-| overshoot_full / overshoot_low | at most 5 % | 0.004 / 0.004 % | met |
-| bias_startup | at most 5 us | 0 us | met |
-| model_psr | at most 3 dB | no figure | model not built |
+| Row | Limit | tt | slow_cold | fast_hot | mismatch | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function | at most 20 mV | 18.8 mV | 25.8 mV | 17.3 mV | | open at slow_cold |
+| vout_trimmed_min | at least 1.18 V | 1.196 V | 1.197 V | 1.200 V | 0 V (sample 1), else 1.191 V | open under mismatch |
+| vout_trimmed_max | at most 1.22 V | 1.199 V | 1.199 V | 1.203 V | 1.209 V | met |
+| vout_untrimmed_spread | reported | | | | sigma 6.3 mV | stretch |
+| dropout_error, VIN 1.45 V | at most 1.5 % | 0.088 % | 0.078 % | 0.079 % | | met |
+| psr_100k, VIN 1.6 and 2.0 V | at most -30 dB | -39.8 dB | -39.8 dB | -41.3 dB | -39.4 dB | met |
+| psr_2m5 | at most -20 dB | -14.3 dB | -12.3 dB | -16.1 dB | | stretch, missed |
+| psr_dc | at most -60 dB | -50.4 dB | -51.3 dB | -48.7 dB | | stretch, missed |
+| pm_full, 50 uA to 20 mA | at least 45 deg | 55.7 deg | 69.5 deg | 41.7 deg | | open at fast_hot |
+| pm_low, 50 uA to 2 mA | at least 45 deg | 85.0 deg | 91.9 deg | 72.3 deg | | met |
+| undershoot | at most 200 mV | 182.3 mV | 182.5 mV | 199.6 mV | | met |
+| iq_full / iq_low | at most 180 / 45 uA | 126.4 / 41.0 uA | | | | met |
+| startup_full / startup_low | at most 20 us | 7.5 / 7.5 us | 11.9 / 11.7 us | 4.5 / 5.3 us | | met |
+| overshoot_full / overshoot_low | at most 5 % | below 0.001 % | 0.014 / 0.013 % | below 0.001 % | | met |
+| bias_startup | at most 5 us | 0 us | 0 us | 0 us | | met |
+| model_psr | at most 3 dB | | | | | model not built |
 
-The project's own rows, from the design review, are met at tt in the same
-run: ring_full and ring_low stay below 0.001 at every load point, and
-ramp_overshoot is 0.02 % in both modes.
+The project's own rows, from the design review, are given below from the
+same run.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| ring_full / ring_low | at most 0.1 | 0.0005 / 0.0044 | 0.0004 / 0.0062 | 0.0006 / 0.0049 | met |
+| gate_peak_full | at most -6 dB | -0.95 dB | -3.38 dB | -0.72 dB | open |
+| gate_peak_low | at most -6 dB | -3.27 dB | -3.95 dB | -2.39 dB | open |
+| ramp_overshoot | at most 5 % | 38.1 % (low power) | 0.09 % | below 0.001 % | open at tt |
+| mode_excursion | at most 20 mV | 21.2 mV | 24.7 mV | 21.2 mV | open |
+| mode_rdy | at least 0.9 | 0.999 | 0.999 | 0.999 | met |
+| release_overshoot | at most 200 mV | 163.8 mV | 189.9 mV | 155.7 mV | met |
+| bias_startup_slow_ramp | at most 5 us | 0 us | 0 us | 0 us | met |
+| pg_hold | at most 200 mV | 81.0 mV | 79.6 mV | 76.7 mV | met |
+
+signoff/ldo_core.toml judges the drawn core alone. Its `signoff run` of
+this revision (2026-12-23, 06:07 UTC, in a clean clone as CI runs it) reports zero DRC errors, an LVS match, an area of
+0.159 mm2 (284.5 x 557.2 um, against the 0.03 mm2 of the plan's budget,
+because every high-impedance track runs between VSS shields and every row
+has its own channel), and an injection gain of 1894 nA/V at tt against
+the design's 1875 nA/V. Both planted faults (the injector mirror entered
+at a quarter of its width, and the C_F units drawn with their plates
+exchanged) are caught.
 
 The rejection bench prints the C_B sweep of the design review. At tt,
-20 mA and VIN 1.6 V the 100 kHz rejection is given below for each code and
-for the bank plates held quiet. The trim, run at 1.8 V, chose code 3,
-which is interior and 10.7 dB better than the quiet bank (11.5 dB at
-2.0 V).
+20 mA, the 100 kHz rejection on the extracted core is given below for
+each code and for the bank plates held quiet. The trim, run at 1.8 V,
+chose code 4, which is within one code of the best at 1.6 and 2.0 V and
+17 to 19 dB better than the quiet bank.
 
 | C_B code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | quiet |
 |---|---|---|---|---|---|---|---|---|---|
-| 100 kHz, VIN 1.6 V (dB) | -27.4 | -28.6 | -30.0 | -31.5 | -33.4 | -35.4 | -37.4 | -38.5 | -20.8 |
+| VIN 1.6 V (dB) | -30.1 | -31.9 | -34.2 | -36.8 | -39.8 | -40.3 | -38.0 | -35.1 | -22.7 |
+| VIN 2.0 V (dB) | -31.5 | -33.6 | -36.3 | -39.3 | -42.1 | -40.5 | -37.2 | -34.4 | -23.6 |
 
-The startup bench at tt gives t90 of 9.76 us after a re-enable 5 us after
-a disable, a VOUT peak of 1.2215 V for a 20 mV REF step 20 us after EN,
-and a lowest OTA tail node of 0.216 V (full) and 0.275 V (low power) after
-EN. The pass current never exceeds 1 mA during these start-ups at 50 uA
-(its peak is 0.67 mA), so FB and REF at that moment are not printed.
+The startup bench at tt gives t90 of 7.48 us after a re-enable 5 us after
+a disable, a VOUT peak of 1.224 V for a 20 mV REF step 20 us after EN,
+and a lowest OTA tail node of 0.298 V (full) and 0.339 V (low power) after
+EN. The dc bench's tail node at VIN 1.45 V and full load is 0.258 V at
+slow_cold. Device saturation margins are read from the leaf schematics
+by `make crossings` and recorded in doc/crossings.rst, because the
+extracted core renumbers its devices.
 
 ## 4. Use
 
