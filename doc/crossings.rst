@@ -13,7 +13,10 @@ and worst-case passives (slow_cold), and fast transistors with the highest
 supply, heat and best-case passives (fast_hot). The specification's ranges
 allow six more combinations of the same ends, listed in the table below.
 Each block's shortest bench is run once at each of them, outside CI, from
-crossings/ldo_crossings.toml. The passives column sets the rppd and rhigh
+crossings/ldo_crossings.toml, with every leaf simulated from its schematic
+and the estimated wire loads. crossings/ldo_margins.toml runs the dc bench
+on the same schematics at the three sign-off corners, for the device
+saturation margins that the extracted core cannot report. The passives column sets the rppd and rhigh
 resistors, the MIM capacitors and the HBT together.
 
 .. list-table::
