@@ -114,7 +114,67 @@ reported only.
 
 .. include:: crossings_results.rst
 
-4. Failures
+4. Saturation margins at the sign-off corners
+---------------------------------------------
+
+The table below gives V_DS - V_DSsat in volts (magnitudes for the PMOS)
+of the injector's devices, the OTA tail and the boost sinks at VIN 1.45 V
+and the mode's largest load, full mode first and low-power mode second.
+The figures come from ``signoff run crossings/ldo_margins.toml -j 3``
+(2026-12-23, 06:41 UTC, leaf schematics), the second half of ``make
+crossings``. Every device keeps a positive margin at every corner. The
+smallest are MSK in full mode at fast_hot and MCG in full mode at
+slow_cold, with about 30 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - slow_cold
+     - fast_hot
+   * - OTA tail MT
+     - 0.153 / 0.231
+     - 0.118 / 0.184
+     - 0.189 / 0.284
+   * - MB1
+     - 0.577 / 0.490
+     - 0.664 / 0.585
+     - 0.471 / 0.376
+   * - MB2
+     - 0.649 / 0.650
+     - 0.738 / 0.738
+     - 0.542 / 0.542
+   * - MCG
+     - 0.107 / 0.197
+     - 0.032 / 0.108
+     - 0.204 / 0.314
+   * - MSK
+     - 0.082 / 0.285
+     - 0.117 / 0.316
+     - 0.027 / 0.232
+   * - MNO1 to MNO4
+     - 0.239 / 0.541
+     - 0.198 / 0.477
+     - 0.283 / 0.611
+   * - MPX
+     - 0.638 / 0.569
+     - 0.735 / 0.678
+     - 0.526 / 0.442
+   * - MPO
+     - 0.722 / 0.622
+     - 0.800 / 0.720
+     - 0.636 / 0.511
+   * - MX1A, MX1B
+     - 0.230 / 0.539
+     - 0.189 / 0.475
+     - 0.273 / 0.610
+   * - MX2A, MX2B
+     - 0.219 / 0.532
+     - 0.183 / 0.470
+     - 0.256 / 0.600
+
+5. Failures
 -----------
 
 The run named in section 3 (``signoff run crossings/ldo_crossings.toml
@@ -163,7 +223,7 @@ degrees with the tree, against -1.24 and -2.27 degrees shorted. The margin
 is 99.4 and 96.8 degrees with the tree, and 97.8 and 94.8 degrees shorted,
 because C_FF is sized against the capacitance that the tree adds at TAP.
 
-5. Regeneration
+6. Regeneration
 ---------------
 
 The circuit is still being tuned, so the run will be repeated on the final
