@@ -13,7 +13,9 @@ it. Their findings are listed below with the fix taken and the test or run
 that covers each. A second set of cases (S1 to S3) was raised later against
 the same plan. "CI" means the case is a row or a printed figure of
 ``signoff run`` at every corner. "Typical" means it has been run at the
-typical corner only so far, and "open" that no run covers it yet.
+typical corner only so far, and "open" that no run covers it yet. The
+fixes and figures in this first table are those of the first cut (its
+sign-off run of 2026-12-22). Section 2 gives what changed after it.
 
 .. list-table::
    :header-rows: 1
