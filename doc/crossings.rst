@@ -178,57 +178,49 @@ slow_cold, with about 30 mV.
 -----------
 
 The run named in section 3 (``signoff run crossings/ldo_crossings.toml
--j 3`` on 2026-12-23, the commands of ``make crossings`` at a lower core
-count) ends in SIGNOFF FAIL. The cases below fail or give no figure.
+-j 3``, started on 2026-12-23 at 06:07 UTC on the leaf schematics, the
+commands of ``make crossings`` at a lower core count) ends in SIGNOFF
+FAIL. The cases below fail or give no figure.
 
-- pm_full fails at ff, 85 C, VIN 1.45 V with bcs passives and 50 uA, with
-  39.9 degrees. This is the 50 uA margin at fast_hot (design review R13).
-  The other 50 uA points have 47.4 to 59.3 degrees.
-- In low-power mode at ss, -20 C, VIN 1.45 V with bcs passives, the
-  operating point does not regulate. FB sits 45 to 47 mV off the divider
-  tap, so the stability bench (pm_low, ring_low at every load) and the dc
-  bench (vout_trimmed_min and vout_trimmed_max in mode 0, and the margins)
-  quit without a figure. The dc bench fails the same way at slow_cold in
-  mode 0 (VOUT 0.909 V).
-- At the three ff crossings the rejection bench quits at VIN 2.0 V,
-  because FB sits 6.7 to 66 mV off the tap at the operating point.
-  psr_100k, psr_2m5 and psr_dc have no figure there. The same run at the
-  sign-off corner fast_hot fails in the same way (``signoff sim
-  signoff/ldo.toml psr --corner fast_hot --samples 0 --at vdd=2.0``,
-  2026-12-23, FB 6.7 mV off the tap).
-- psr_2m5 misses its stretch limit at ss, -20 C with wcs passives and
-  VIN 1.6 V (-19.8 dB). psr_dc misses its stretch limit at every crossing
-  (-46.2 to -51.1 dB).
-- MSK of the injector is in triode in full mode at VIN 1.45 V and 20 mA
-  with bcs passives and at ff with wcs passives. Its V_DS - V_DSsat is
-  -0.024 V (ss, bcs), -0.059 V (ff, bcs) and -0.010 V (ff, wcs). The
-  specification sets no limit on it, and the design review asks for
-  margin on every injector device (R10).
-- bias_startup is 0 us at every crossing, because the row counts from the
-  end of the 10 us supply ramp (design review R19), so it shows nothing.
+- pm_full misses at three crossings: 37.8 degrees at ss, -20 C, VIN
+  2.0 V with wcs passives and 20 mA, 42.3 degrees at ff, 85 C, VIN 2.0 V
+  with wcs passives and 20 mA, and 43.9 degrees at ff, 85 C, VIN 1.45 V
+  with bcs passives and 50 uA. The last is the 50 uA margin of design
+  review R13. The 20 mA cases come from the gate-loop peak of R15 with
+  the worst-case MIM capacitors, which the sign-off corners do not
+  combine with those supplies. They are listed in signoff/pending as
+  crossings_open.
+- ramp_overshoot misses in low-power mode at ss, -20 C, VIN 2.0 V with
+  44.6 % (wcs) and 11.0 % (bcs). This is the low-power loss of VOUT when
+  RDY releases the soft-start during a 10 us supply ramp, seen on the
+  extracted core at tt (signoff/pending, ramp_overshoot and
+  crossings_open).
+- At ff, 85 C, VIN 1.45 V and 2.0 V with wcs passives the startup bench
+  gives no figure: its trim's first operating point failed every stepping
+  and ngspice's transient operating point then stopped with "timestep too
+  small". startup_full, startup_low, overshoot_full and overshoot_low
+  therefore have no figure there (signoff/pending, crossings_open).
+- psr_2m5 misses its stretch limit at every crossing (-10.8 to
+  -16.1 dB) and psr_dc likewise (-48.8 to -55.2 dB).
+- Several runs of the dc, dropout, psr, stability, startup and fb_pole
+  benches reached an operating point only by the transient fallback.
+  The regulating benches check the result, and the item is listed in
+  signoff/pending as op_fallback.
 
-Every other row is met at every crossing where it ran. ngspice reached
-some operating points only by its transient fallback in these runs: dc
-(ff with wcs passives in full mode, ss at 2.0 V in low-power mode),
-dropout (ff with wcs passives), startup (ff, 2.0 V, wcs) and the three
-rejection runs above. The figures of those runs may be taken off
-equilibrium.
-
-The tap tree costs no phase at ss, -20 C and VIN 2.0 V. With the tree in
-place the TAP pole is 1.58 MHz (wcs) and 2.09 MHz (bcs), against 2.45 and
-3.40 MHz with the tree shorted, and C_FF cancels it. The transfer from
-VOUT to FB stays within 0.94 and 1.11 of its 10 Hz value up to 1 GHz, and
-its phase at the loop crossover (1.39 and 2.09 MHz) is +0.25 and -0.37
-degrees with the tree, against -1.24 and -2.27 degrees shorted. The margin
-is 99.4 and 96.8 degrees with the tree, and 97.8 and 94.8 degrees shorted,
-because C_FF is sized against the capacitance that the tree adds at TAP.
+Every other row is met at every crossing. The saturation margins are all
+positive, the smallest being MSK with 27 mV and MCG with 32 mV in full
+mode (both at the sign-off corners, section 4), and the OTA tail with
+0.10 V at ss, -20 C, VIN 1.45 V with bcs passives. The tap tree costs no
+phase at ss, -20 C and VIN 2.0 V: the TAP pole is 1.61 MHz (wcs) and
+2.13 MHz (bcs) with the tree, against 2.52 and 3.48 MHz shorted, C_FF
+cancels it, and the margin at 1 mA stays above 100 degrees either way.
 
 6. Regeneration
 ---------------
 
-The circuit is still being tuned, so the run will be repeated on the final
-circuit. The results section is generated from the run's table of values
-and the failures section is then rewritten by hand::
+After a change of the circuit the run is repeated. The results section
+is generated from the run's table of values, and the failures section is
+then rewritten by hand::
 
     make crossings
     tools/crossings_tables.py "make crossings, DATE" > doc/crossings_results.rst
