@@ -12,9 +12,10 @@ dc  trimmed VOUT over line and load
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 * These expressions have no spaces because the sign-off tool reads only
 * the first word after an equals sign when it looks for row parameters.
-.param vin_dc={trimming>0.5?1.8:vdd}
+.param sweep_vin=0 sweep_load=0
+.param vin_dc={trimming>0.5?1.8:(sweep_vin>0?sweep_vin:vdd)}
 .param mode_bit={trimming>0.5?1:mode}
-.param load_dc={trimming>0.5?trim_iload:iload}
+.param load_dc={trimming>0.5?trim_iload:(sweep_load>0?sweep_load:iload)}
 .param load_max={mode > 0.5 ? 20m : 2m}
 .csparam dc_margins={margins}
 
@@ -53,7 +54,8 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 Vp_max   p_max 0          {load_max}
 Rp_max   p_max 0          1meg
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 
@@ -103,25 +105,30 @@ if dc_margins gt 0.5
   end
 end
 
-* running extremes and sweep counter
-* They are made in the const plot, so that every sweep's plot can update
-* them.
+* running extremes and point counters
+* They are made in the const plot, so that they outlive each point's plot.
 setplot const
 let dc_vout_min = 0
 let dc_vout_max = 0
 let dc_rdy_min = 0
+let dc_load_step = 0
 let edge_index = 0
+let edge_point = 0
+let point_vin = 0
+let point_load = 0
 
 * tail headroom at the lowest supply and largest load
-* A cold operating point at VIN 1.45 V and full load fell back to a
-* transient operating point 0.12 V low, so the supply is swept down from
-* 1.8 V at full load instead and the last point is read.
-alter vload dc=$dc_load_max
-dc vin 1.8 1.45 -0.05
-let dc_last = length(v(vout)) - 1
-let dc_tail_v = v(xdut.xcore.tail)[dc_last]
-let dc_rdy = v(xdut.xcore.rdy)[dc_last]
-let dc_vout = v(vout)[dc_last]
+* Each point is an operating point of its own, from a reset with the
+* point's supply and load, so that the core's starting guesses follow
+* them. The first point of a DC sweep ignored them and fell back to a
+* disabled solution in one mismatch sample.
+alterparam sweep_vin=1.45
+alterparam sweep_load=$dc_load_max
+reset
+op
+let dc_tail_v = v(xdut.xcore.tail)
+let dc_rdy = v(xdut.xcore.rdy)
+let dc_vout = v(vout)
 echo "vout_low_line_v = $&dc_vout"
 echo "rdy_low_line_v = $&dc_rdy"
 echo "tail_v = $&dc_tail_v"
@@ -129,22 +136,22 @@ echo "tail_v = $&dc_tail_v"
 * saturation margins at the same point
 * V_DS - V_DSsat, with magnitudes for the PMOS
 if dc_margins gt 0.5
-  let dc_margin = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds][dc_last]
-+   - @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss][dc_last]
+  let dc_margin = @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vds]
++   - @n.xdut.xcore.xota.xmt.nsg13_hv_nmos[vdss]
   echo "tail_margin_v = $&dc_margin"
   foreach device $margin_inj_nmos
-    let dc_margin = @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds][dc_last]
-+     - @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+    let dc_margin = @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vds]
++     - @n.xdut.xcore.xinj.x{$device}.nsg13_hv_nmos[vdss]
     echo "inj_{$device}_margin_v = $&dc_margin"
   end
   foreach device $margin_inj_pmos
-    let dc_margin = abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds][dc_last])
-+     - abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss][dc_last])
+    let dc_margin = abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vds])
++     - abs(@n.xdut.xcore.xinj.x{$device}.nsg13_hv_pmos[vdss])
     echo "inj_{$device}_margin_v = $&dc_margin"
   end
   foreach device $margin_ota_nmos
-    let dc_margin = @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds][dc_last]
-+     - @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss][dc_last]
+    let dc_margin = @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vds]
++     - @n.xdut.xcore.xota.x{$device}.nsg13_hv_nmos[vdss]
     echo "ota_{$device}_margin_v = $&dc_margin"
   end
 end
@@ -154,37 +161,35 @@ let dc_vout_min = dc_vout
 let dc_vout_max = dc_vout
 let dc_rdy_min = dc_rdy
 
-* line and load sweeps
-* The four sweeps walk round the edge of the line and load range, each
-* starting where the last one ended, with the other source held at its
-* edge. The first point of a sweep is solved cold and fell back to a false
-* solution up to 0.3 V low, so it is dropped. The point it repeats is the
-* last one of the sweep before, and the first one of all is the headroom
-* point above.
+* line and load edges
+* The four edges walk round the line and load range, with the other
+* source held at its edge.
 let dc_load_step = ($dc_load_max - 50u)/8
 set dc_step = "$&dc_load_step"
-
-set edge_swept = ( vin   vload         vin   vload        )
-set edge_start = ( 1.45  $dc_load_max  2.0   50u          )
-set edge_stop  = ( 2.0   50u           1.45  $dc_load_max )
-set edge_step  = ( 0.05  -$dc_step     -0.05 $dc_step     )
-set edge_held  = ( vload vin           vload vin          )
-set edge_level = ( $dc_load_max 2.0    50u   1.45         )
-
+set edge_vin   = ( 1.45  2.0           2.0   1.45     )
+set edge_dvin  = ( 0.05  0             -0.05 0        )
+set edge_load  = ( $dc_load_max $dc_load_max 50u 50u  )
+set edge_dload = ( 0     -$dc_step     0     $dc_step )
+set edge_steps = ( 11    8             11    8        )
 let edge_index = 1
 while edge_index le 4
   set edge = "$&edge_index"
-  alter $edge_held[$edge] dc=$edge_level[$edge]
-  dc $edge_swept[$edge] $edge_start[$edge] $edge_stop[$edge] $edge_step[$edge]
-  let edge_end = length(v(vout)) - 1
-  let edge_vout = v(vout)[1,$&edge_end]
-  let edge_rdy = v(xdut.xcore.rdy)[1,$&edge_end]
-  let dc_vout_min = min(dc_vout_min, vecmin(edge_vout))
-  let dc_vout_max = max(dc_vout_max, vecmax(edge_vout))
-  let dc_rdy_min = min(dc_rdy_min, vecmin(edge_rdy))
+  let edge_point = 0
+  while edge_point le $edge_steps[$edge]
+    let point_vin = $edge_vin[$edge] + edge_point*$edge_dvin[$edge]
+    let point_load = $edge_load[$edge] + edge_point*$edge_dload[$edge]
+    alterparam sweep_vin=$&point_vin
+    alterparam sweep_load=$&point_load
+    reset
+    op
+    let dc_vout_min = min(dc_vout_min, v(vout))
+    let dc_vout_max = max(dc_vout_max, v(vout))
+    let dc_rdy_min = min(dc_rdy_min, v(xdut.xcore.rdy))
+    destroy all
+    let edge_point = edge_point + 1
+  end
   let edge_index = edge_index + 1
 end
-
 echo "rdy_min_v = $&dc_rdy_min"
 echo "vout_min_v = $&dc_vout_min"
 echo "vout_max_v = $&dc_vout_max"

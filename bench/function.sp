@@ -49,7 +49,10 @@ CL       vout 0           100p
 * the regulator is off.
 Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+* The run starts with EN low, so the guesses are the disabled state
+* except while the trim procedure runs.
+.param vout_guess={trimming>0.5?1.2:0}
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 
 .include trim.inc

@@ -12,7 +12,8 @@ iq  ground current at 50 uA in each mode
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param load_dc={trimming > 0.5 ? trim_iload : iload}
-.param mode_level={(trimming > 0.5 ? 1 : mode) * vin_dc}
+.param mode_bit={trimming>0.5?1:mode}
+.param mode_level={mode_bit*vin_dc}
 
 * ---------------------------------------------------------------
 * Supply, reference and control pins
@@ -41,7 +42,8 @@ CL       vout 0           100p
 Vsense   vout vload       0
 Bload    vload 0          I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 .include trim.inc

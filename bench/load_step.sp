@@ -13,7 +13,9 @@ load_step  undershoot for a 0.1 to 20 mA step
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param load_low={trimming > 0.5 ? trim_iload : iload_low}
 .param load_high={trimming > 0.5 ? trim_iload : iload_high}
-.param mode_level={(trimming > 0.5 ? 1 : mode) * vin_dc}
+.param mode_bit={trimming>0.5?1:mode}
+.param mode_level={mode_bit*vin_dc}
+.param load_dc={load_low}
 
 * ---------------------------------------------------------------
 * Supply, reference and control pins
@@ -42,7 +44,8 @@ Vload    ctl 0            pwl(0 {load_low} 5u {load_low} 6u {load_high} 20u {loa
 CL       vout 0           100p
 Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 .include trim.inc

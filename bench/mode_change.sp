@@ -14,6 +14,7 @@ mode_change  VOUT and RDY through MODE changes under load
 .param load_dc={trimming>0.5?trim_iload:iload}
 .param mode_full={vin_dc}
 .param mode_low={trimming>0.5?vin_dc:0}
+.param mode_bit=1
 
 * ---------------------------------------------------------------
 * Supply, reference and control pins
@@ -43,7 +44,8 @@ xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0  ldo
 CL       vout 0           100p
 Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 .include trim.inc

@@ -63,7 +63,8 @@ xdut     vin 0 vout ref en mode tcb2 tcb1 tcb0 to3 to2 to1 to0 quiet_src  ldo_pl
 CL       vout 0           100p
 Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(xdut.tap)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 

@@ -73,7 +73,8 @@ Vload    ctl 0            pwl(0 {load_dc} 2u {load_dc} 2.01u {trimming > 0.5 ? t
 CL       vout 0           100p
 Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 
-.nodeset v(vout)=1.2 v(tap_drive)=1.0 v(tap_load)=1.0 v(xdut.xcore.fb)=1.0
+.param vout_guess=1.2
+.nodeset v(vout)={vout_guess} v(tap_drive)={vout_guess/1.2} v(tap_load)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 .include core_nodeset.inc
 

@@ -1,0 +1,23 @@
+# Benches: operating points that ended in the transient fallback
+
+## 1. Failure
+
+In the clean-clone CI run of 2026-12-23 06:07 UTC, 30 run logs of the ldo configuration contained "Transient op started": dc 9, stability 8, psr 7, mode_change 3, function, load_step and startup 1 each. Every failing point had first gone through dynamic gmin, true gmin and source stepping, and each failed stepping wrote OSDI vmax warnings from the divider's rppd units, so these logs ran to 35 MB each.
+
+## 2. Cause
+
+The core's starting guesses held PG at VIN - 0.62 V, its value at 1 mA and tt. At 20 mA PG sits 0.3 V lower, and at ss -20 C another 0.12 V lower. From such a guess the first Newton run finds the pass device nearly off and the loop railed, and it does not come back. A hand run of the stability deck at ss with the trim's 20 mA point converged directly in 24 iterations once PG alone was set to its true value, and failed every stepping without it. The bias nets also move by about 0.06 V per corner, which was enough to fail the 5 mA and 200 uA points at slow_cold.
+
+The dc bench had a second cause. Its line and load edges were DC sweeps whose held source was changed with `alter`, so the guesses stayed at the bench's 1 mA and nominal VIN while the sweep started at 20 mA or 2.0 V. The first point of such a sweep failed even where an `op` at the same point converged in 19 iterations.
+
+## 3. Fix
+
+bench/core_nodeset.inc now computes the guesses of PG, node a and node d from the bench's supply vin_dc, load load_dc and mode_bit, and the bias nets, CGS, NR and TAIL from the corner, which it reads from the kit's oxide factor for the hv PMOS. The divider string's guesses scale with the bench's vout_guess, which is 0 in the benches that start with EN low. The dc bench solves each point of its line and load edges as an operating point of its own, after a reset with the point's supply and load.
+
+With these changes the following `signoff sim signoff/ldo.toml BENCH --samples 0 -j 2` runs (2026-12-23) contain no transient fallback and no failed stepping, and their logs are 12 to 80 kB: stability, psr, mode_change and load_step at slow_cold, and dc at tt with two mismatch samples (`--samples 2`). Compared with the clean-clone CI run of 2026-12-23 06:07 UTC, every figure of these runs agrees within 1e-4 relative except three points that had used the fallback: gate_peak_full at slow_cold 5 mA (-3.382 to -3.379 dB), gate_peak_low at slow_cold 500 uA (-3.951 to -3.950 dB) and undershoot at slow_cold (182.46 to 182.44 mV).
+
+## 4. Still open
+
+The function and startup benches each keep one fallback (function at fast_hot, startup at tt), at their first operating point with EN low. In the disabled core several nets are held only by leakage (CGS, nodes a and d, the injector's mirror node, three nets of the bias core), and a hand run of the function deck at fast_hot failed every stepping even with a guess for every net of the circuit taken from the transient solution. The cure is in the circuit: EN must clamp those nets to a rail while the regulator is disabled. That change is not made yet, and the item op_fallback in signoff/pending says so.
+
+Mismatch sample 1 in full mode still reads 0 V at the dc bench's first point (VIN 1.45 V at the source, 20 mA). With the new guesses the operating point of that sample is found at VIN 1.48 V and above, and at 1.46 V the only solution found is the disabled one, so that sample appears to need a higher supply to stay enabled than the specification's lowest VIN. This is a finding about the ready detector's spread, not a failure of the bench, and it stays pending under vout_trimmed_min_mismatch.
