@@ -197,6 +197,7 @@ C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
+T {MN22 and MN21 keep MN18 on pm until RDY in either mode. In low power pm alone charges the output gates too slowly, and RDY would release PG with no second-stage sink} -40 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
 C {lab_pin.sym} 380 1070 0 1 {name=lMN17_d lab=pm}
@@ -234,9 +235,19 @@ C {lab_pin.sym} 200 1130 0 1 {name=lMN15_u lab=VSS}
 C {lab_pin.sym} 200 1100 0 1 {name=lMN15_b lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1100 0 0 {name=MN20 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 1100 0 0 {name=lMN20_g lab=modeb}
-C {lab_pin.sym} 1640 1070 0 1 {name=lMN20_t lab=VIN}
+C {lab_pin.sym} 1640 1070 0 1 {name=lMN20_t lab=steer}
 C {lab_pin.sym} 1640 1130 0 1 {name=lMN20_u lab=xm}
 C {lab_pin.sym} 1640 1100 0 1 {name=lMN20_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=MN22 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1100 0 0 {name=lMN22_g lab=rdyb}
+C {lab_pin.sym} 920 1070 0 1 {name=lMN22_d lab=pm}
+C {lab_pin.sym} 920 1130 0 1 {name=lMN22_s lab=xm}
+C {lab_pin.sym} 920 1100 0 1 {name=lMN22_b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1100 0 0 {name=MN21 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1100 0 0 {name=lMN21_g lab=RDY}
+C {lab_pin.sym} 1460 1070 0 1 {name=lMN21_d lab=VIN}
+C {lab_pin.sym} 1460 1130 0 1 {name=lMN21_s lab=steer}
+C {lab_pin.sym} 1460 1100 0 1 {name=lMN21_b lab=VSS}
 T {output mirrors} -40 1270 0 0 0.3 0.3 {}
 T {L = 4u keeps each output within 3 % from VIN 1.45 to 2.0 V} -40 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1360 0 0 {name=MP16 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
