@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(NETLIST)/%.spice)
 CORE_LEAVES := ldo_bias ldo_softstart ldo_ota ldo_stage2 ldo_injector ldo_cbank
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlist layout layout-png test unit-test signoff function clean
+.PHONY: all netlist layout layout-png test unit-test model-test signoff function clean
 
 all: netlist
 
@@ -49,8 +49,42 @@ $(NETLIST)/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
-unit-test:
+unit-test: model-test
 	tests/run.sh
+
+# real-number model: the testbench, one rejection run, and the refusal
+# of parameter files that are absent, garbled, short of a name or with
+# a name too many
+MODEL_BUILD  := build/model
+MODEL_PARAMS := tests/cases/model_params.txt
+
+# $(call refuse,file,expected message,case name)
+define refuse
+	@if vvp -n $(MODEL_BUILD)/psr_run +params=$(1) > $(MODEL_BUILD)/$(3).log 2>&1; then \
+	    echo "FAIL  $(3): the model ran"; exit 1; fi
+	@grep -q '$(2)' $(MODEL_BUILD)/$(3).log || { cat $(MODEL_BUILD)/$(3).log; \
+	    echo "FAIL  $(3): the model stopped without '$(2)'"; exit 1; }
+	@echo "PASS  $(3) refused"
+endef
+
+model-test:
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/tb_ldo model/ldo.sv model/tb_ldo.sv
+	iverilog -g2012 -o $(MODEL_BUILD)/psr_run model/ldo.sv model/psr_run.sv
+	vvp -n $(MODEL_BUILD)/tb_ldo +params=$(MODEL_PARAMS)
+	vvp -n $(MODEL_BUILD)/psr_run +params=$(MODEL_PARAMS) > $(MODEL_BUILD)/psr_run.log || \
+	    { cat $(MODEL_BUILD)/psr_run.log; exit 1; }
+	@cat $(MODEL_BUILD)/psr_run.log
+	@awk '/^model_psr_db = -?[0-9.]+$$/ { psr++ } /^model_vout_v = [0-9.]+$$/ { level++ } \
+	    END { if (psr != 1 || level != 1) { print "FAIL  psr_run printed", psr + 0, "rejection and", level + 0, "level lines"; exit 1 } \
+	          print "PASS  psr_run output lines" }' $(MODEL_BUILD)/psr_run.log
+	@grep -v '^cout ' $(MODEL_PARAMS) > $(MODEL_BUILD)/params_short.txt
+	@{ cat $(MODEL_PARAMS); echo 'cload 1e-12'; } > $(MODEL_BUILD)/params_extra.txt
+	@rm -f $(MODEL_BUILD)/params_absent.txt
+	$(call refuse,$(MODEL_BUILD)/params_absent.txt,cannot open parameter file,absent_file)
+	$(call refuse,tests/cases/model_params_garbled.txt,cf has no number,garbled_file)
+	$(call refuse,$(MODEL_BUILD)/params_short.txt,lacks parameter cout,missing_name)
+	$(call refuse,$(MODEL_BUILD)/params_extra.txt,unknown parameter cload,unknown_name)
 
 signoff: netlist layout
 	signoff run signoff/ldo_core.toml
