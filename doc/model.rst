@@ -271,7 +271,7 @@ below.
      - Limit
      - Result
    * - dc_vout_code_8, _0, _15
-     - 1 mA, full mode, code held for 10 us
+     - 1 mA, full mode, code 8 for 5 us, then 0 and 15 for 10 us each
      - vref / divider_ratio ± 2 mV
      - 1199.27, 1160.74, 1235.15 mV
    * - load_step_rise
