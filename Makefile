@@ -103,3 +103,19 @@ clean:
 crossings: netlist
 	signoff run crossings/ldo_crossings.toml -j 8
 	signoff run crossings/ldo_margins.toml -j 8
+
+# datasheet curves, outside CI
+# plot-run simulates the curves at tt into PLOT_RUN, and plots reads that
+# run only, so the figures name the run they come from.
+PLOT_RUN ?= build/plots/run
+.PHONY: plot-run plots
+plot-run: netlist layout
+	signoff sim signoff/ldo.toml psr stability load_step startup mode_change \
+	    --corner tt --samples 0 --at curves=1 -j 8 --out $(PLOT_RUN)
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+plots: build/venv/bin/python
+	build/venv/bin/python tools/plots.py $(PLOT_RUN)

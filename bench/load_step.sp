@@ -9,6 +9,8 @@ load_step  undershoot for a 0.1 to 20 mA step
 * Parameters
 * ---------------------------------------------------------------
 .param mode=1 iload_low=0.1m iload_high=20m
+.param curves=0
+.csparam load_step_curves={curves}
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param load_low={trimming > 0.5 ? trim_iload : iload_low}
@@ -57,6 +59,10 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 .control
 save v(vout) v(xdut.pg) v(xdut.xcore.rdy)
 tran 5n 35u
+* curves for the datasheet, only when asked for
+if load_step_curves gt 0.5
+  wrdata load_step.txt v(vout)
+end
 
 meas tran rdy_before min v(xdut.xcore.rdy) from=4u to=5u
 if rdy_before lt 1.0

@@ -9,6 +9,8 @@ mode_change  VOUT and RDY through MODE changes under load
 * Parameters
 * ---------------------------------------------------------------
 .param iload=2m
+.param curves=0
+.csparam mode_change_curves={curves}
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param load_dc={trimming>0.5?trim_iload:iload}
@@ -60,6 +62,10 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 .control
 save v(vout) v(vin) v(xdut.xcore.rdy)
 tran 5n 90u
+* curves for the datasheet, only when asked for
+if mode_change_curves gt 0.5
+  wrdata mode_change.txt v(vout)
+end
 
 meas tran level_full avg v(vout) from=5u  to=10u
 meas tran level_low  avg v(vout) from=45u to=50u

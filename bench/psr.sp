@@ -9,6 +9,8 @@ psr  supply rejection, trimmed C_B code
 * Parameters
 * ---------------------------------------------------------------
 .param mode=1 iload=20m
+.param curves=0
+.csparam psr_curves={curves}
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 * These expressions have no spaces because the sign-off tool reads only
 * the first word after an equals sign when it looks for row parameters.
@@ -133,6 +135,10 @@ while psr_code lt 8
   set psr_index = "$&psr_code"
   echo psr_cb{$psr_index}_100k_db = $&psr_code_100k
   echo psr_cb{$psr_index}_2m5_db = $&psr_code_2m5
+  if psr_curves gt 0.5
+    ac dec 10 10 100meg
+    wrdata psr_code{$psr_index}.txt db(v(vout)/v(vin))
+  end
   let psr_code = psr_code + 1
 end
 
@@ -146,6 +152,11 @@ let psr_quiet_100k = psr_db[0]
 let psr_quiet_2m5 = psr_db[2]
 echo "psr_quiet_100k_db = $&psr_quiet_100k"
 echo "psr_quiet_2m5_db = $&psr_quiet_2m5"
+* curves for the datasheet, only when asked for
+if psr_curves gt 0.5
+  ac dec 10 10 100meg
+  wrdata psr_quiet.txt db(v(vout)/v(vin))
+end
 .endc
 
 .end

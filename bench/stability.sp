@@ -9,6 +9,8 @@ stability  loop margin at TAP and load-step ringing
 * Parameters
 * ---------------------------------------------------------------
 .param mode=1 iload=1m
+.param curves=0
+.csparam stability_curves={curves}
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 * These expressions have no spaces because the sign-off tool reads only
 * the first word after an equals sign when it looks for row parameters.
@@ -104,6 +106,13 @@ let loop_i2 = i(vinj)
 .endc
 
 .include loopgain.inc
+
+* curves for the datasheet, only when asked for
+.control
+if stability_curves gt 0.5
+  wrdata loopgain.txt loop_db loop_phase
+end
+.endc
 
 * ---------------------------------------------------------------
 * Load step

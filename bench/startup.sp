@@ -9,6 +9,8 @@ startup  enable response in each mode
 * Parameters
 * ---------------------------------------------------------------
 .param mode=1 iload=50u
+.param curves=0
+.csparam startup_curves={curves}
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
 .param load_dc={trimming > 0.5 ? trim_iload : iload}
@@ -69,6 +71,10 @@ alterparam ref_step_at=1
 reset
 tran 10n 86u
 let pass_current = -i(vin) - i(vss)
+* curves for the datasheet, only when asked for
+if startup_curves gt 0.5
+  wrdata startup.txt v(vout) v(xdut.xcore.rdy)
+end
 
 set rise_signal     = v(vout)
 set rise_from       = 1u
