@@ -177,6 +177,8 @@ BLOCKS["injector"] = dict(
         ("RG4", "rhigh", "SG4 SG5", 0.5, 25),
         ("RG5", "rhigh", "SG5 VSS", 0.5, 25),
         ("CDG", "cmim", "IB_CG VSS", 26),
+        ("RSH", "rhigh", "CGS SHUNT", 0.5, 25),
+        ("CSH", "cmim", "SHUNT VSS", 22),
         ("MCG", "n", "X IB_CG CGS VSS", 2, 1, 1),
         ("MSK", "n", "CGS IB_INJ SK1 VSS", 4, 2, 1),
         ("RK1", "rhigh", "SK1 SK1M", 0.5, 25),
@@ -226,7 +228,7 @@ ARRAY = ["stage2.CC", "stage2.CF", "cbank.CU", "cbank.CB"]
 # left one, and the bus lies between them.
 ORDER = ["bias", "softstart", "ota", "stage2", "injector", "cbank", "ARRAY"]
 # Nets that must run between VSS shields, in the order of their bus lines
-HIGH_Z = ["TAP", "FB", "D", "A", "stage2/ZC", "CGS", "cbank/S2", "cbank/S1", "cbank/S0"]
+HIGH_Z = ["TAP", "FB", "D", "A", "stage2/ZC", "CGS", "injector/SHUNT", "cbank/S2", "cbank/S1", "cbank/S0"]
 PORTS = ["VIN", "VSS", "VIN_CB", "REF", "EN", "MODE", "TRIM_CB2",
          "TRIM_CB1", "TRIM_CB0", "TAP", "VOUT", "PG"]
 

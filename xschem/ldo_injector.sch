@@ -129,3 +129,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=CDG w=26u l=26u m=1 model=cap_cmim
 C {lab_pin.sym} 1400 70 0 0 {name=lCDG_t lab=IB_CG}
 C {lab_pin.sym} 1400 130 0 0 {name=lCDG_b lab=VSS}
 T {1 pF holds MCG's gate still, so that it stays a common gate at 2.5 MHz} 1440 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=RSH w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 70 0 0 {name=lRSH_p lab=CGS}
+C {lab_pin.sym} 1600 130 0 0 {name=lRSH_m lab=SHUNT}
+C {sg13g2_pr/cap_cmim.sym} 1780 100 0 0 {name=CSH w=22u l=22u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1780 70 0 0 {name=lCSH_t lab=SHUNT}
+C {lab_pin.sym} 1780 130 0 0 {name=lCSH_b lab=VSS}
+T {80 kOhm and 0.73 pF shunt CGS above 2 MHz. In low power the injection at 2.5 MHz outgrew the current that C_F draws through the slowed OTA mirror} 1640 140 0 0 0.2 0.2 {}

@@ -63,6 +63,12 @@ The codes are those chosen by the trim procedure inside each bench (C_B
 code 4 at every corner, output code 8 or 9). signoff/pending gives the
 reason for every row that misses.
 
+After that run a series R-C from CGS to VSS was added to the injector to
+remove the 2.5 MHz ripple in low-power mode. The function, iq and psr
+benches of the changed circuit at the three corners are given in the
+note function: soft-start tail in the 50 uA window at slow_cold
+(section 6). The other rows below have not been run on it.
+
 | Row | Limit | tt | slow_cold | fast_hot | mismatch | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function | at most 20 mV | 18.8 mV | 25.8 mV | 17.3 mV | | open at slow_cold |
@@ -147,10 +153,11 @@ second stage, injector and bank) with the kit's PCells. Its tables copy
 the leaf schematics: a changed size is a change of that device's line, and
 the number of C_C, C_F or C_B units is the range of its line; the unit
 array, the rows and the routes follow. The high-impedance nets (A, D,
-CGS, FB, ZC, TAP and the bank's switch nodes) are listed in HIGH_Z and run
-between VSS shields on their tracks and on the bus, because some tens of
-fF between two of them undo the cancellation of supply ripple. A new net
-of that kind must be added to the list. signoff/ldo_core.toml checks the
+CGS, FB, ZC, TAP, the node of the CGS shunt and the bank's switch nodes)
+are listed in HIGH_Z and run between VSS shields on their tracks and on
+the bus, because some tens of fF between two of them undo the
+cancellation of supply ripple. A new net of that kind must be added to
+the list. signoff/ldo_core.toml checks the
 core alone (DRC, LVS, and the injector's current per volt of VIN), and
 signoff/ldo.toml simulates the core from its extracted layout.
 
