@@ -65,9 +65,10 @@ reason for every row that misses.
 
 After that run a series R-C from CGS to VSS was added to the injector to
 remove the 2.5 MHz ripple in low-power mode. The function, iq and psr
-benches of the changed circuit at the three corners are given in the
-note function: soft-start tail in the 50 uA window at slow_cold
-(section 6). The other rows below have not been run on it.
+benches of the changed circuit at the three corners, and psr_100k under
+mismatch at tt, are given in the note function: soft-start tail in the
+50 uA window at slow_cold (section 6). The other rows below have not been
+run on it.
 
 | Row | Limit | tt | slow_cold | fast_hot | mismatch | Status |
 |---|---|---|---|---|---|---|

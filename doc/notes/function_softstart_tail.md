@@ -45,7 +45,7 @@ Each figure was read from the run log of `signoff sim signoff/ldo.toml BENCH --c
 | 0 | none (whole `signoff run` of 05:44 UTC, slow_cold repeated by `signoff sim` at 07:35 UTC) | 18.8 / 25.8 / 17.3 | |
 | 1 | RSH (rhigh 0.5 x 25 um, about 80 kOhm) and CSH (cap_cmim 22 um square, 0.73 pF) in series from CGS to VSS, drawn in the injector's rows with the shunt node shielded | 10.0 / 12.2 / 5.8 | psr_100k worst -36.8 / -34.7 / -38.4 dB (was -39.8 / -39.8 / -41.3), psr_2m5 worst -22.7 / -21.4 / -17.2 dB (was -14.3 / -12.3 / -16.1), core 286.5 x 656.6 um (was 284.5 x 557.2 um) |
 
-The runs of attempt 1 started between 08:30 and 08:43 UTC (function at slow_cold 08:30, tt 08:32, fast_hot 08:35, psr at slow_cold 08:34, tt 08:36, fast_hot 08:39, iq at tt 08:39, then slow_cold and fast_hot). The trim chose C_B code 5 and output code 8 at tt and slow_cold, and codes 4 and 9 at fast_hot. The iq bench gives iq_full 126.4 uA and iq_low 41.0 uA at tt, unchanged, because the shunt carries no DC current (90.6 / 30.3 uA at slow_cold and 172.5 / 54.4 uA at fast_hot, where the iq rows do not apply). signoff/ldo_core.toml passes DRC, LVS and the injection row (1700 to 2072 nA/V) on the changed layout (`signoff run signoff/ldo_core.toml`, 2026-12-23, 08:30 UTC). The stability, load_step, startup, mode_change and dc benches and the mismatch samples of psr_100k_mismatch were not run on this circuit.
+The runs of attempt 1 started between 08:30 and 08:43 UTC (function at slow_cold 08:30, tt 08:32, fast_hot 08:35, psr at slow_cold 08:34, tt 08:36, fast_hot 08:39, iq at tt 08:39, then slow_cold and fast_hot). The trim chose C_B code 5 and output code 8 at tt and slow_cold, and codes 4 and 9 at fast_hot. The iq bench gives iq_full 126.4 uA and iq_low 41.0 uA at tt, unchanged, because the shunt carries no DC current (90.6 / 30.3 uA at slow_cold and 172.5 / 54.4 uA at fast_hot, where the iq rows do not apply). signoff/ldo_core.toml passes DRC, LVS and the injection row (1700 to 2072 nA/V) on the changed layout (`signoff run signoff/ldo_core.toml`, 2026-12-23, 08:30 UTC). The psr bench with ten mismatch samples at tt (`signoff sim signoff/ldo.toml psr --corner tt --samples 10`, 08:45 UTC) gives psr_100k_mismatch -35.4 dB at worst (sample 7, VIN 1.6 V), against -39.4 dB before. The stability, load_step, startup, mode_change and dc benches were not run on this circuit.
 
 ## 7. Status
 
