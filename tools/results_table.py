@@ -34,6 +34,24 @@ def worst(values, row):
     return max(values, key=abs)
 
 
+def printed(run, bench, pattern, name):
+    found = {}
+    for log in sorted((run / "spec" / bench).glob(pattern + "/run.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith(name + " = "):
+                found[log.parent.name] = float(line.split("=")[1])
+    return found
+
+
+def model_cell(run):
+    cells = []
+    for corner in CORNERS:
+        found = [v for k, v in printed(run, "model", corner + "_*", "model_psr_db").items()
+                 if "sample" not in k]
+        cells.append(number(max(found)) if found else "none")
+    return " / ".join(cells)
+
+
 def limit(row):
     unit = row.get("unit", "")
     parts = []
@@ -54,8 +72,8 @@ def table(config, run):
         values.setdefault(line["row"], {}).setdefault(group, []).append(
             (float(line["value"]), line["netlist"]))
     lines = [
-        "| Row | Limit | tt | slow_cold | fast_hot | mismatch | Status |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Limit | tt | slow_cold | fast_hot | mismatch | model | Status |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in spec_rows(config):
         name = row["name"]
@@ -78,8 +96,24 @@ def table(config, run):
             state = "open"
         else:
             state = item["status"]
-        lines.append("| %s | %s | %s | %s |" % (name, limit(row), " | ".join(cells), state))
+        model = model_cell(run) if name == "psr_100k" and (run / "spec/model").is_dir() else ""
+        lines.append("| %s | %s | %s | %s | %s |" % (name, limit(row), " | ".join(cells), model, state))
     return report["verdict"], lines
+
+
+def code_table(run):
+    lines = [
+        "| VIN | " + " | ".join("code %d" % k for k in range(8)) + " | quiet |",
+        "|---" * 10 + "|",
+    ]
+    for vdd in ["1.6", "2.0"]:
+        pattern = "tt_vdd_" + vdd
+        cells = []
+        for name in ["psr_cb%d_100k_db" % k for k in range(8)] + ["psr_quiet_100k_db"]:
+            found = printed(run, "psr", pattern, name)
+            cells.append(number(found[pattern]) if pattern in found else "none")
+        lines.append("| %s V | %s |" % (vdd, " | ".join(cells)))
+    return lines
 
 
 def characteristics(config, run, source):
@@ -136,6 +170,15 @@ def main():
             "mismatch column the worst of its samples at tt. The unit is the row's.",
             "",
         ] + lines + [""]
+        if name == "ldo":
+            out += [
+                "The model column gives the real-number model's rejection at 100 kHz",
+                "(tt / slow_cold / fast_hot, the worse of VIN 1.6 and 2.0 V), from",
+                "the model bench of the same run. The rejection at 100 kHz, 20 mA and",
+                "tt for each C_B code, and with the bank's plates held quiet, is",
+                "given below in dB, from the psr bench of the same run.",
+                "",
+            ] + code_table(run) + [""]
     TARGET.write_text("\n".join(out))
 
     sheet = [
