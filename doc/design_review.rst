@@ -143,11 +143,15 @@ by ``make crossings`` and recorded in doc/crossings.rst.
        failed stepping flooded the logs.
      - blocker
      - The injector fix of R10 removed the main cause. Every bench seeds
-       the divider string (generated include) and the core's nets, and
-       the regulating benches quit unless VOUT is within 0.1 V of 1.2 V
-       and FB within 1 mV of the tap (bench/op_check.inc). Where ngspice
-       still falls back to its transient operating point, that runs for
-       100 us, so the soft-start capacitor settles before the check.
+       the divider string (generated include) and the core's nets, with
+       the pass gate's guess following the bench's supply, load and
+       corner, and the dc bench solves each point of its edges from a
+       reset at that point (doc/notes, transient fallback). The
+       regulating benches quit unless VOUT is within 0.1 V of 1.2 V and
+       FB within 1 mV of the tap (bench/op_check.inc). The function and
+       startup benches still fall back once, at their first operating
+       point with EN low, because EN does not yet clamp the disabled
+       core's leakage-held nets; this stays open as op_fallback.
      - every bench at every corner (CI); the check caught a transient
        operating point at fast_hot, 20 mA, before the core's nets were
        seeded
