@@ -247,13 +247,19 @@ op
 {show("gmp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gm]")}
 {show("gdsp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gds]")}
 {show("iop", "@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]")}
+{show("gm6", device("xstage2", "n:xm6") + "[gm]")}
+{show("gds6", device("xstage2", "n:xm6") + "[gds]")}
 
 * injector mirror and rejection at 100 kHz
 ac lin 1 {FREQ} {FREQ}
 let bench_ratio = i(v.xdut.xcore.vsense_inj)/i(v.xdut.xcore.vsense_bank)
 {show("injector_ratio_real", "real(bench_ratio)")}
 {show("injector_ratio_imag", "imag(bench_ratio)")}
+let bench_admittance = i(v.xdut.xcore.vsense_inj)/v(vin)
+{show("injector_admittance_real", "real(bench_admittance)")}
+{show("injector_admittance_imag", "imag(bench_admittance)")}
 {show("schematic_psr_db", "db(v(vout)/v(vin))")}
+{show("sink_bias_ripple", "real(v(xdut.xcore.ib_s2)/v(vin))")}
 
 * low-power mode, 1 mA
 alterparam mode=0
@@ -385,7 +391,7 @@ def pass_law(iop):
 # Parameter file
 # ---------------------------------------------------------------
 
-def parameters(blocks):
+def parameters(blocks, cb_code):
     get = lambda name: need(blocks, name)[0]
     table = []
     def put(name, value, source):
@@ -396,8 +402,17 @@ def parameters(blocks):
         put(f"divider_ratio_{code}", get(f"divider_ratio_{code}"), "schematic, DC run of ldo_divider")
     for code in range(8):
         put(f"cb_{code}", get(f"cb_{code}"), "schematic, AC run of ldo_cbank, CGS held")
+    # current into A per VIN in the regulator, over j omega C_B of the
+    # trimmed code, is -N / (1 + j omega tau)
+    admittance = complex(get("injector_admittance_real"), get("injector_admittance_imag"))
+    inverse = -1j * 2 * math.pi * FREQ * get(f"cb_{cb_code}") / admittance
+    gain = 1 / inverse.real
+    tau = inverse.imag * gain / (2 * math.pi * FREQ)
+    source = f"schematic, injector current into A per VIN at 100 kHz in the regulator, C_B code {cb_code}"
+    put("injector_gain", gain, source)
+    put("injector_tau", tau, source)
     ratio = complex(get("injector_ratio_real"), get("injector_ratio_imag"))
-    put("injector_gain", -ratio.real, "schematic, injector current into A over bank current at 100 kHz")
+    put("# mirror_ratio", -ratio.real, "schematic, injector current over bank current, for reference")
     put("cf", blocks["cf_units"] * get("cf_unit"), "schematic, C_F units of ldo_stage2 times one unit's AC run")
     put("cc", blocks["cc_units"] * get("cc_unit"), "schematic, C_C units of ldo_stage2 times one unit's AC run")
     put("rz", 0.1 / get("rz_unit_current"), "schematic, DC run of the R_Z resistor")
@@ -417,6 +432,8 @@ def parameters(blocks):
         put(f"gm2_{tag}", get(f"gm2_{tag}"), source)
         put(f"ro2_{tag}", 1 / get(f"gds_pg_{tag}"), source)
         put(f"is2_{tag}", get(f"is2_{tag}"), source + ", M6 sink current")
+    put("sink_vin", get("gm6") * get("sink_bias_ripple") + get("gds6"),
+        "schematic, M6 g_m times the ripple of its bias gate per VIN at 100 kHz, plus its g_ds, 20 mA")
     put("gmp", get("gmp"), "schematic, pass device in the regulator, 20 mA")
     put("gdsp", get("gdsp"), "schematic, pass device in the regulator, 20 mA")
     cgd = get("pass_cgd")
@@ -477,7 +494,7 @@ cb_code, out_code = int(round(cb_code)), int(round(out_code))
 blocks = block_run(cb_code, out_code)
 pass_vg, schematic_vout = need(blocks, "pass_vg", "schematic_vout_v")
 blocks.update(probe_run(pass_vg, schematic_vout))
-table = parameters(blocks)
+table = parameters(blocks, cb_code)
 params = os.path.join(OUT, "model_params.txt")
 write_parameters(table, params)
 

@@ -23,7 +23,7 @@ module ldo #(parameter real DT = 1e-10) (
   real vref;
   real divider_ratio [16];
   real cb [8];
-  real injector_gain;
+  real injector_gain, injector_tau;
   real cf, cc, rz, cout;
   real gm1_full,   gm1_low;
   real ro1_full,   ro1_low;
@@ -33,6 +33,7 @@ module ldo #(parameter real DT = 1e-10) (
   real gm2_full,   gm2_low;
   real ro2_full,   ro2_low;
   real is2_full,   is2_low;
+  real sink_vin;
   real gmp, gdsp, cgs, cgd;
   real kp, vtp, iop;
 
@@ -71,10 +72,10 @@ module ldo #(parameter real DT = 1e-10) (
   endfunction
 
   task automatic declare_names;
-    param_name = '{"vref", "injector_gain", "cf", "cc", "rz", "cout",
+    param_name = '{"vref", "injector_gain", "injector_tau", "cf", "cc", "rz", "cout",
                    "gm1_full", "gm1_low", "ro1_full", "ro1_low", "ca", "cd",
                    "gmd_full", "gmd_low", "itail_full", "itail_low",
-                   "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low",
+                   "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low", "sink_vin",
                    "gmp", "gdsp", "cgs", "cgd", "kp", "vtp", "iop"};
     for (int code = 0; code < 16; code++)
       param_name.push_back($sformatf("divider_ratio_%0d", code));
@@ -130,6 +131,7 @@ module ldo #(parameter real DT = 1e-10) (
 
     vref          = param("vref");
     injector_gain = param("injector_gain");
+    injector_tau  = param("injector_tau");
     cf            = param("cf");
     cc            = param("cc");
     rz            = param("rz");
@@ -150,6 +152,7 @@ module ldo #(parameter real DT = 1e-10) (
     ro2_low       = param("ro2_low");
     is2_full      = param("is2_full");
     is2_low       = param("is2_low");
+    sink_vin      = param("sink_vin");
     gmp           = param("gmp");
     gdsp          = param("gdsp");
     cgs           = param("cgs");
@@ -166,8 +169,8 @@ module ldo #(parameter real DT = 1e-10) (
     if (cf <= 0 || cc <= 0 || rz <= 0 || cout <= 0 || ca <= 0 || cd <= 0 ||
         ro1_full <= 0 || ro1_low <= 0 || ro2_full <= 0 || ro2_low <= 0 ||
         itail_full <= 0 || itail_low <= 0 || is2_full <= 0 || is2_low <= 0 ||
-        kp <= 0 || iop <= 0 || gmd_full <= 0 || gmd_low <= 0)
-      $fatal(1, "ldo: %s: capacitances, resistances, currents, kp and gmd must be positive", file);
+        kp <= 0 || iop <= 0 || gmd_full <= 0 || gmd_low <= 0 || injector_tau <= 0)
+      $fatal(1, "ldo: %s: capacitances, resistances, currents, kp, gmd and injector_tau must be positive", file);
 
     lambda = gdsp / iop;
     vsg_op = vtp + $sqrt(2.0 * iop / kp);
@@ -183,10 +186,18 @@ module ldo #(parameter real DT = 1e-10) (
   // Node equations
   // ---------------------------------------------------------------
   // States: xd = v(d) - VIN, xa = v(a) - VIN (both zero at balance),
-  // vc across C_C (PG minus zc), v(PG), v(VOUT). The system is
+  // vc across C_C (PG minus zc), v(PG), v(VOUT) and the injector's
+  // current into a. The system is
   // mass * dx/dt = net_current(x) + drive * dVIN/dt.
+  // The second stage's sink grows by sink_vin per volt of VIN above its
+  // level at the DC operating point, for its bias follows VIN and its
+  // drain conductance returns to VSS.
+  // The injector current lags N C_B dVIN/dt by injector_tau, the pole
+  // of the bank's CGS node and the injector mirror. Without it the
+  // cancellation of C_F is exact in phase, and the 100 kHz rejection at
+  // the best C_B code comes out 8 to 9 dB better than the transistors.
 
-  localparam int D = 0, A = 1, C = 2, G = 3, O = 4, N = 5;
+  localparam int D = 0, A = 1, C = 2, G = 3, O = 4, J = 5, N = 6;
 
   real state [N];
   real mass [N*N];
@@ -200,6 +211,7 @@ module ldo #(parameter real DT = 1e-10) (
   real beta, injection;
 
   real vin_last;
+  real vin_bias = 0.0;    // VIN at the DC operating point
   bit  settled = 0;
   logic [8:0] controls_last = 'x;
 
@@ -225,9 +237,11 @@ module ldo #(parameter real DT = 1e-10) (
     mass[N*O + O] = cout + cf + cgd;
     mass[N*O + D] = -cf;
     mass[N*O + G] = -cgd;
+    mass[N*J + J] = injector_tau;
 
     drive[D] = -cf;
-    drive[A] = -injection;
+    drive[A] = 0.0;
+    drive[J] = -injection;
     drive[C] = 0.0;
     drive[G] = cgs;
     drive[O] = cf;
@@ -258,7 +272,7 @@ module ldo #(parameter real DT = 1e-10) (
 
   // right-hand side and its Jacobian
   task evaluate(input real vin_now, input real iload_now);
-    real x_d, x_a, v_c, v_g, v_o;
+    real x_d, x_a, v_c, v_g, v_o, i_j;
     real diff_arg, diff_tanh, diff_half, d_diff_dvo;
     real i_rz;
     real s2_arg, s2_tanh, i_s2, slope_s2;
@@ -269,6 +283,7 @@ module ldo #(parameter real DT = 1e-10) (
     v_c = state[C];
     v_g = state[G];
     v_o = state[O];
+    i_j = state[J];
 
     // OTA pair, tail-limited
     diff_arg   = gm1 * (vref - beta * v_o) / itail;
@@ -288,10 +303,11 @@ module ldo #(parameter real DT = 1e-10) (
     pass_current(vin_now - v_g, vin_now - v_o, i_pass, di_dvsg, di_dvsd);
 
     net_current[D] = -gmd * x_d - diff_half;
-    net_current[A] = -gmd * x_d + diff_half - x_a / ro1 - i_rz;
+    net_current[A] = -gmd * x_d + diff_half - x_a / ro1 - i_rz + i_j;
     net_current[C] = -i_rz;
-    net_current[G] = i_s2 + i_rz;
+    net_current[G] = i_s2 + i_rz - sink_vin * (vin_now - vin_bias);
     net_current[O] = i_pass - iload_now;
+    net_current[J] = -i_j;
 
     jacobian[N*D + D] = -gmd;
     jacobian[N*D + O] = -d_diff_dvo;
@@ -301,6 +317,7 @@ module ldo #(parameter real DT = 1e-10) (
     jacobian[N*A + C] = -1.0 / rz;
     jacobian[N*A + G] =  1.0 / rz;
     jacobian[N*A + O] =  d_diff_dvo;
+    jacobian[N*A + J] =  1.0;
 
     jacobian[N*C + A] = -1.0 / rz;
     jacobian[N*C + C] = -1.0 / rz;
@@ -312,6 +329,8 @@ module ldo #(parameter real DT = 1e-10) (
 
     jacobian[N*O + G] = -di_dvsg;
     jacobian[N*O + O] = -di_dvsd;
+
+    jacobian[N*J + J] = -1.0;
   endtask
 
   // Gaussian elimination with partial pivoting, matrix * rhs' = rhs
@@ -369,10 +388,12 @@ module ldo #(parameter real DT = 1e-10) (
   // jumping out of the tanh limits.
   task automatic settle_dc;
     real step, change;
+    vin_bias = vin;
     state[O] = vref / beta;
     state[G] = vin - vtp - $sqrt(2.0 * (iload > 0.0 ? iload : 0.0) / kp);
     state[A] = 0.0;
     state[D] = 0.0;
+    state[J] = 0.0;
     state[C] = state[G] - vin;
     step = 1e-9;
     for (int i = 0; i < 200; i++) begin
@@ -415,6 +436,7 @@ module ldo #(parameter real DT = 1e-10) (
         state[A] = 0.0;
         state[G] = vin;
         state[C] = 0.0;
+        state[J] = 0.0;
         state[O] -= iload * DT / (cout + cf + cgd);
         if (state[O] < 0.0) state[O] = 0.0;
         settled = 1;
