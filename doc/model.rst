@@ -21,6 +21,14 @@ model with the sign and size of each C_B code. The divider is an ideal
 ratio for each output code, and VOUT carries the 100 pF on-die load and
 the load current.
 
+The injector's current lags N·C_B·dV_IN/dt by the time constant
+tau_inj of the bank's CGS node and the injector mirror. The second
+stage's sink current grows by g_sv per volt of VIN above its level at the
+DC operating point, because its bias follows VIN and its drain
+conductance returns to VSS. Both paths set the floor of the rejection at
+the best C_B code, since they are out of phase with the C_F current that
+the injector cancels.
+
 Nodes a and d are written as deviations from their balanced levels and
 are referred to VIN, because both sit one PMOS gate voltage below VIN and
 follow it. The output resistances r_o1 and r_o2 and the node capacitances
@@ -32,14 +40,17 @@ since at those nodes the leaf netlists tie only drains and wiring to VSS.
 2. Node equations
 -----------------
 
-The five states are x_d = v(d) - V_IN and x_a = v(a) - V_IN (both zero at
-balance), v_C across C_C (PG side minus the R_Z side), v_PG and v_OUT.
-Each equation is the current balance of one node::
+The six states are x_d = v(d) - V_IN and x_a = v(a) - V_IN (both zero at
+balance), v_C across C_C (PG side minus the R_Z side), v_PG, v_OUT and the
+injector current i_J into node a. Each equation is the current balance
+of one node::
 
     node d   (C_d + C_F) dx_d/dt - C_F dv_OUT/dt = -g_md x_d - i_p - C_F dV_IN/dt
-    node a   C_a dx_a/dt = -g_md x_d + i_p - x_a / r_o1 - i_Z - N C_B dV_IN/dt
+    node a   C_a dx_a/dt = -g_md x_d + i_p - x_a / r_o1 - i_Z + i_J
+    injector tau_inj di_J/dt = -i_J - N C_B dV_IN/dt
     C_C      C_C dv_C/dt = -i_Z
-    PG       (C_gs + C_gd) dv_PG/dt - C_gd dv_OUT/dt = i_2 + i_Z + C_gs dV_IN/dt
+    PG       (C_gs + C_gd) dv_PG/dt - C_gd dv_OUT/dt
+                 = i_2 + i_Z - g_sv (V_IN - V_IN,op) + C_gs dV_IN/dt
     VOUT     (C_out + C_F + C_gd) dv_OUT/dt - C_F dx_d/dt - C_gd dv_PG/dt
                  = I_pass - I_load + C_F dV_IN/dt
 
@@ -53,7 +64,8 @@ The branch currents are::
 i_p is the pair's half-difference current, so the OTA delivers g_m1 times
 the input difference into node a at small signal and at most I_tail.
 beta is the divider ratio of the output code. V_sg,op is the pass
-device's gate drive at I_op, where the second stage is balanced.
+device's gate drive at I_op, where the second stage is balanced, and
+V_IN,op is VIN at the DC operating point.
 
 The pass current, with V_ov = V_IN - v_PG - V_tp, V_sd = V_IN - v_OUT and
 lambda = g_dsp / I_op, is::
@@ -75,7 +87,7 @@ nodes a and d at balance, and the load discharges VOUT. PG is clamped to
 --------------
 
 The model steps at DT with the trapezoidal rule, linearized about the
-last state, so that each step is one solve of the 5 x 5 system::
+last state, so that each step is one solve of the 6 x 6 system::
 
     (M / DT - J / 2) dx = f(x, u(t + DT/2)) + b (V_IN(t + DT) - V_IN(t)) / DT
 
@@ -133,8 +145,8 @@ mode or a trim input stops the run.
 The parameters are read at time 0 from the file given by ``+params=FILE``,
 one ``name value`` pair a line in SI units, with ``#`` starting a comment.
 A missing file, a missing, unknown or repeated name, a value that is not a
-plain number, or a non-positive capacitance, resistance, current, k_p or
-g_md ends the run with ``$fatal``. The run also stops when sqrt(2 k_p I_op)
+plain number, or a non-positive capacitance, resistance, current, k_p,
+g_md or tau_inj ends the run with ``$fatal``. The run also stops when sqrt(2 k_p I_op)
 and g_mp differ by more than 20 %, because both describe the pass device
 at I_op and must come from the same block run. The names are listed
 below.
@@ -157,6 +169,9 @@ below.
    * - injector_gain
      - 1
      - mirror gain N of the injector
+   * - injector_tau
+     - s
+     - lag tau_inj of the injector current, positive
    * - cf, cc, rz, cout
      - F, F, Ohm, F
      - C_F, C_C, R_Z and the on-die load of 100 pF
@@ -184,6 +199,9 @@ below.
    * - is2_full, is2_low
      - A
      - largest second-stage sink or source current
+   * - sink_vin
+     - S
+     - growth g_sv of the second-stage sink per volt of VIN
    * - gmp, gdsp
      - S
      - pass device g_m and g_ds at I_op
@@ -257,11 +275,12 @@ Verilog 13 (``iverilog -g2012``). One rejection run is::
 --------
 
 model/tb_ldo.sv reads tests/cases/model_params.txt, a parameter set
-estimated from the leaf netlists and the loop analysis at tt. It is a test
-input and not the result of a block run. Five copies of the model run side
-by side at VIN 1.8 V, output code 8 and C_B code 4 unless stated. The
-checks, their limits and the results of the present revision are given
-below.
+estimated from the leaf netlists and the loop analysis at tt. It is a
+test input and not the result of a block run. Its injector is ideal
+(tau_inj of 1 ns) and its sink has no supply dependence. Five copies of
+the model run side by side at VIN 1.8 V, output code 8 and C_B code 4
+unless stated. The checks, their limits and the results of the present
+revision are given below.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +312,7 @@ below.
    * - psr_100k_match_gain_over_far
      - 20 mA, 10 mV at 100 kHz, C_B code 4 (N·C_B = C_F) against code 0 (40 % short)
      - at least 10 dB
-     - 19.8 dB (-50.9 against -31.1 dB)
+     - 19.9 dB (-51.0 against -31.1 dB)
    * - psr_100k_match_vout
      - same run, code 4
      - 1199.17 mV ± 2 mV
@@ -334,6 +353,11 @@ the soft-start network between TAP and FB and the REF source resistance
 are left out, so FB is beta·VOUT at every frequency. The pass device has
 no weak inversion, and its square law gives more g_m at 0.1 mA than the
 circuit, which makes the model's undershoot smaller than the transistor
-figure. The OTA has no offset. The parameters of the tests are estimates,
-and no block run has yet written a parameter file, so the model's
-rejection has not been compared with the transistor level.
+figure. The OTA has no offset. Node capacitance to VSS at a, d and CGS,
+which the extracted core carries from the VSS shields of those tracks,
+is left out, and of the bias only the second-stage sink follows VIN. The
+parameters of the tests are estimates. The model bench (model/bench.py,
+bench ``model`` of signoff/ldo.toml) writes a parameter file from block
+runs at each corner and VIN and compares the model's 100 kHz rejection
+with the transistor level, as given in the design-failure note on the
+model's rejection.

@@ -3,7 +3,6 @@
 # bench.py  model against transistors, 100 kHz supply rejection
 # ---------------------------------------------------------------
 
-import cmath
 import math
 import os
 import re
@@ -149,10 +148,10 @@ echo "transistor_psr_db = $&bench_psr"
 # ---------------------------------------------------------------
 # The leaves are biased inside a regulator made of their schematics, so
 # every block sits at the row's operating point and drives its own next
-# stage. Sense sources in the bank and injector branches give the mirror
-# gain. Lone probes beside the regulator give the pass device's current
-# law and capacitances, C_B of each code, the divider ratios and the
-# capacitor and resistor units.
+# stage. Sense sources in the bank and injector branches give the
+# injector's current into node a. A second deck holds lone probes for the
+# pass device's current law and capacitances, C_B of each code, the
+# divider ratios and the capacitor and resistor units.
 
 def leaf_line(cell, prefix):
     path = os.path.join(LEAVES, cell + ".spice")

@@ -194,8 +194,8 @@ module ldo #(parameter real DT = 1e-10) (
   // drain conductance returns to VSS.
   // The injector current lags N C_B dVIN/dt by injector_tau, the pole
   // of the bank's CGS node and the injector mirror. Without it the
-  // cancellation of C_F is exact in phase, and the 100 kHz rejection at
-  // the best C_B code comes out 8 to 9 dB better than the transistors.
+  // cancellation of C_F is exact in phase, and the rejection at the best
+  // C_B code is far deeper than the circuit's.
 
   localparam int D = 0, A = 1, C = 2, G = 3, O = 4, J = 5, N = 6;
 

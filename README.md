@@ -80,7 +80,12 @@ reason for every row that misses.
 | startup_full / startup_low | at most 20 us | 7.5 / 7.5 us | 11.9 / 11.7 us | 4.5 / 5.3 us | | met |
 | overshoot_full / overshoot_low | at most 5 % | below 0.001 % | 0.014 / 0.013 % | below 0.001 % | | met |
 | bias_startup | at most 5 us | 0 us | 0 us | 0 us | | met |
-| model_psr | at most 3 dB | | | | | model not built |
+| model_psr | at most 3 dB | 4.09 dB | 12.47 dB | 4.71 dB | | open |
+
+The model_psr figures are the worst of VIN 1.6 and 2.0 V from single
+runs of the bench `model` on the same revision with the real-number model
+(`signoff sim signoff/ldo.toml model --corner CORNER --samples 0`,
+2026-12-23), since the whole run above had no model yet.
 
 The project's own rows, from the design review, are given below from the
 same run.
