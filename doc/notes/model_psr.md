@@ -26,4 +26,4 @@ Attempt 2 is kept. At 1.6 V the model then lies within 0.3 dB of the schematic r
 
 ## 4. Status
 
-The row stays open. The worst figure is 12.47 dB at slow_cold, 2.0 V, where the model gives -53.1 dB against -40.6 dB and the schematic regulator -41.0 dB. There the trim chose C_B code 5. With sense sources in copies of the OTA, second-stage and injector netlists, the schematic's injector current reads 1.056 times the C_F current and lags it by 0.7 degrees, which the model reproduces to within about 1.5 %. The model then sits close to a null of its own: g_md from 20 to 40 uS gives -54 to -59 dB, and g_sv from 0 to 30 uS gives -48 to -53 dB. The circuit's floor of about -41 dB at codes 4 and 5 must therefore come from a supply path that the model does not have. The bias currents of the OTA tail and of the boost sinks at nodes a and d also follow VIN (2.0 % ripple at IB_OTA at tt), and the capacitance of a, d and CGS to VSS is left out, so these are the next paths to add.
+The row stays open. The worst figure is 12.47 dB at slow_cold, 2.0 V, where the model gives -53.1 dB against -40.6 dB and the schematic regulator -41.0 dB. There the trim chose C_B code 5. With sense sources in copies of the OTA, second-stage and injector netlists, the schematic's injector current reads 1.056 times the C_F current and lags it by 0.7 degrees, which the model reproduces to within 1.3 %. The model then sits close to a null of its own: g_md from 20 to 40 uS gives -54 to -59 dB, and g_sv from 0 to 30 uS gives -48 to -53 dB. The circuit's floor of about -41 dB at codes 4 and 5 must therefore come from a supply path that the model does not have. The bias currents of the OTA tail and of the boost sinks at nodes a and d also follow VIN (2.0 to 2.2 % ripple at IB_OTA at tt), and the capacitance of a, d and CGS to VSS is left out, so these are the next paths to add.
