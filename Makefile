@@ -119,3 +119,25 @@ build/venv/bin/python:
 
 plots: build/venv/bin/python
 	build/venv/bin/python tools/plots.py $(PLOT_RUN)
+
+# long records of the model, outside CI
+# MODEL_RUN holds <corner>_vdd_<VIN>/model_params.txt for every corner,
+# as left by the model bench. model-stand-in fills a folder with copies
+# of the test parameters for trying the records before that run exists.
+MODEL_RUN      ?= build/signoff/ldo/spec/model
+MODEL_STAND_IN := build/model/stand_in
+.PHONY: model-records model-sweep model-trim model-steps model-stand-in
+model-records:
+	python3 model/records.py $(MODEL_RUN)
+
+model-sweep:
+	python3 model/records.py $(MODEL_RUN) sweep
+
+model-trim:
+	python3 model/records.py $(MODEL_RUN) trim
+
+model-steps:
+	python3 model/records.py $(MODEL_RUN) steps
+
+model-stand-in:
+	python3 model/records.py $(MODEL_STAND_IN) --stand-in

@@ -240,6 +240,44 @@ when VOUT lies outside 0.5 to 1.5 V before the sine or at any sample of
 the window. A run at 100 kHz takes about 7 s, and lower frequencies take
 longer in proportion to their period.
 
+The step is the parameter DT of psr_run, 0.5 ns unless it is set when
+compiling (``iverilog -g2012 -Ppsr_run.DT=1e-8``). A step longer than
+2.5 us stretches the DC wait to two steps, because the model finds its
+operating point at its first step. Far from 100 kHz the step is scaled
+to the frequency, as given in Records of the real-number model, section 2.
+
+model/step_run.sv steps the load from a low to a high current and back,
+with a linear edge and a hold after each edge. It takes +params, +vin,
++mode, +trim_out and +trim_cb as psr_run does, and the plusargs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Default
+     - Meaning
+   * - +low=A
+     - 50e-6
+     - load before and after the step
+   * - +high=A
+     - 20e-3
+     - load during the step
+   * - +edge=S
+     - 1e-6
+     - duration of each edge
+   * - +hold=S
+     - 20e-6
+     - hold after each edge
+
+It prints ``model_vout_v`` at the low load, ``model_undershoot_mv`` below
+that level, ``model_overshoot_mv`` above the level at the high load before
+the falling edge, ``model_load_regulation_mv``,
+``model_recovery_error_mv`` at the end of the run, and
+``model_ripple_high_mv`` and ``model_ripple_low_mv``, the spread of VOUT
+over the last 5 us of each hold. It ends with ``$fatal``
+when VOUT lies outside 0.5 to 1.5 V at DC or at the end, or when it falls
+to 0 V or reaches VIN during the step.
+
 5. Use
 ------
 
@@ -252,6 +290,11 @@ Verilog 13 (``iverilog -g2012``). One rejection run is::
 
     iverilog -g2012 -o build/model/psr_run model/ldo.sv model/psr_run.sv
     vvp -n build/model/psr_run +params=FILE +vin=1.6 +trim_cb=4
+
+The records too long for CI (rejection from 10 Hz to 100 MHz, the C_B
+trim at each corner and the load steps) are made by ``make model-records``
+from the parameter files of a model run, and are given in Records of the
+real-number model.
 
 6. Tests
 --------

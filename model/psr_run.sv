@@ -33,7 +33,7 @@ module psr_run;
   real t_start, t_measure, t_end, phase;
   real sum_v, sum_cos, sum_sin, sum_v_cos, sum_v_sin, v_min, v_max;
   real mean, real_part, imag_part, amplitude, psr_db;
-  int  samples, periods_settle, periods_window;
+  int  samples, periods_settle, periods_window, steps_dc;
 
   initial begin
     void'($value$plusargs("vin=%f", vin_dc));
@@ -56,7 +56,11 @@ module psr_run;
     trim_cb  = cb_code[2:0];
 
     // DC level
-    #(SETTLE_DC * 1e9);
+    // The model finds its operating point at its first step, at time DT, so
+    // a step longer than the DC wait stretches the wait to two steps.
+    steps_dc = $rtoi($ceil(SETTLE_DC / DT - 1e-6));
+    if (steps_dc < 2) steps_dc = 2;
+    #(steps_dc * DT * 1e9);
     if (!(vout > 0.5 && vout < 1.5))
       $fatal(1, "psr_run: model did not settle at DC, VOUT = %g V", vout);
 
