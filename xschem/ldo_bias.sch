@@ -197,6 +197,7 @@ C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
+T {R3 (2 MOhm) and the mirror gates make every output current follow a MODE edge over about 2 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
 C {lab_pin.sym} 380 1070 0 1 {name=lMN17_d lab=pm}
@@ -222,6 +223,9 @@ C {lab_pin.sym} 1240 1100 0 0 {name=lMP31_g lab=EN}
 C {lab_pin.sym} 1280 1070 0 1 {name=lMP31_s lab=VIN}
 C {lab_pin.sym} 1280 1130 0 1 {name=lMP31_d lab=pm}
 C {lab_pin.sym} 1280 1100 0 1 {name=lMP31_b lab=VIN}
+C {sg13g2_pr/rhigh.sym} 1440 1100 0 0 {name=R3 w=0.5e-6 l=750e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1070 0 0 {name=lR3_p lab=pm}
+C {lab_pin.sym} 1440 1130 0 0 {name=lR3_m lab=pm_filtered}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP13 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=lMP13_g lab=MODE}
 C {lab_pin.sym} 20 1070 0 1 {name=lMP13_t lab=VIN}
@@ -240,32 +244,32 @@ C {lab_pin.sym} 1640 1100 0 1 {name=lMN20_b lab=VSS}
 T {output mirrors} -40 1270 0 0 0.3 0.3 {}
 T {L = 4u keeps each output within 3 % from VIN 1.45 to 2.0 V} -40 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1360 0 0 {name=MP16 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1360 0 0 {name=l153 lab=pm}
+C {lab_pin.sym} -20 1360 0 0 {name=l153 lab=pm_filtered}
 C {lab_pin.sym} 20 1330 0 1 {name=l154 lab=VIN}
 C {lab_pin.sym} 20 1390 0 1 {name=l155 lab=IB_OTA}
 C {lab_pin.sym} 20 1360 0 1 {name=l156 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 1360 0 0 {name=MP17 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 1360 0 0 {name=l157 lab=pm}
+C {lab_pin.sym} 160 1360 0 0 {name=l157 lab=pm_filtered}
 C {lab_pin.sym} 200 1330 0 1 {name=l158 lab=VIN}
 C {lab_pin.sym} 200 1390 0 1 {name=l159 lab=IB_OTA}
 C {lab_pin.sym} 200 1360 0 1 {name=l160 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1360 0 0 {name=MP18 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1360 0 0 {name=l161 lab=pm}
+C {lab_pin.sym} 340 1360 0 0 {name=l161 lab=pm_filtered}
 C {lab_pin.sym} 380 1330 0 1 {name=l162 lab=VIN}
 C {lab_pin.sym} 380 1390 0 1 {name=l163 lab=IB_S2}
 C {lab_pin.sym} 380 1360 0 1 {name=l164 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 1360 0 0 {name=MP19 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1360 0 0 {name=l165 lab=pm}
+C {lab_pin.sym} 520 1360 0 0 {name=l165 lab=pm_filtered}
 C {lab_pin.sym} 560 1330 0 1 {name=l166 lab=VIN}
 C {lab_pin.sym} 560 1390 0 1 {name=l167 lab=IB_S2}
 C {lab_pin.sym} 560 1360 0 1 {name=l168 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1360 0 0 {name=MP20 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1360 0 0 {name=l169 lab=pm}
+C {lab_pin.sym} 700 1360 0 0 {name=l169 lab=pm_filtered}
 C {lab_pin.sym} 740 1330 0 1 {name=l170 lab=VIN}
 C {lab_pin.sym} 740 1390 0 1 {name=l171 lab=IB_INJ}
 C {lab_pin.sym} 740 1360 0 1 {name=l172 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1360 0 0 {name=MP21 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1360 0 0 {name=l173 lab=pm}
+C {lab_pin.sym} 880 1360 0 0 {name=l173 lab=pm_filtered}
 C {lab_pin.sym} 920 1330 0 1 {name=l174 lab=VIN}
 C {lab_pin.sym} 920 1390 0 1 {name=l175 lab=IB_INJ}
 C {lab_pin.sym} 920 1360 0 1 {name=l176 lab=VIN}
@@ -275,12 +279,12 @@ C {lab_pin.sym} 1100 1330 0 1 {name=lMP22_s lab=VIN}
 C {lab_pin.sym} 1100 1390 0 1 {name=lMP22_d lab=IB_CG}
 C {lab_pin.sym} 1100 1360 0 1 {name=lMP22_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1360 0 0 {name=MP24 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pm}
+C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pm_filtered}
 C {lab_pin.sym} 1460 1330 0 1 {name=lMP24_s lab=VIN}
 C {lab_pin.sym} 1460 1390 0 1 {name=lMP24_d lab=IB_BST}
 C {lab_pin.sym} 1460 1360 0 1 {name=lMP24_b lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 1360 0 0 {name=MP25 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pm}
+C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pm_filtered}
 C {lab_pin.sym} 1640 1330 0 1 {name=lMP25_s lab=VIN}
 C {lab_pin.sym} 1640 1390 0 1 {name=lMP25_d lab=IB_BST}
 C {lab_pin.sym} 1640 1360 0 1 {name=lMP25_b lab=VIN}

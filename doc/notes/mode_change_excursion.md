@@ -1,0 +1,38 @@
+# Mode change: VOUT excursion
+
+## 1. Failure
+
+Row mode_excursion read 24.7 mV at slow_cold and 50 uA, and 21.2 mV at tt and at fast_hot, against 20 mV, in the whole sign-off run of 2026-12-23 05:44 UTC (ldo_core extracted). RDY held, so row mode_rdy was met. A repeat at slow_cold (`signoff sim signoff/ldo.toml mode_change --corner slow_cold --samples 0 -j 2`, 2026-12-23 07:34 UTC) gave the same figure: 16.0 mV after the change to low power and 24.7 mV after the change back to full, both at 50 uA.
+
+## 2. Cause
+
+The worst edge is low power to full. The run's deck at slow_cold and 50 uA, run again with more nodes saved, gives the waveforms summarised below. pm falls from 0.649 to 0.557 V within about 1 us of the edge, and every output mirror follows it at once. Node a has to fall by 114 mV, because the second-stage sink grows fourfold, and node d falls by about the same amount, because the OTA tail and boost sinks grow with it. VOUT rose by 5.5 mV 0.2 us after the edge, and then fell to 24.7 mV below its level 0.5 us after the edge, while PG rose by 10 mV.
+
+In trial decks the mirror gates of one group at a time were moved from pm onto a node filtered by an ideal 5 MOhm and 1 pF. The figures at slow_cold and 50 uA are given below.
+
+| Gates on the filtered node | Full to low power (mV) | Low power to full (mV) |
+|---|---|---|
+| none | 16.0 | 24.7 |
+| second-stage sink (IB_S2) | 75.5 | 90.1 |
+| injector (IB_INJ) | 12.5 | 23.2 |
+| OTA tail and boost sinks (IB_OTA, IB_BST) | 30.7 | 78.0 |
+| all four | 3.3 | 5.6 |
+
+The loop therefore follows a slow change of all biases together. The excursion comes from the second-stage sink and the OTA currents moving out of step while they settle within a microsecond. In the settled state node a stays at the level of node d in both modes, because the OTA mirror and the second-stage PMOS run at about the same current density. Only the pace of the change has to be common.
+
+## 3. Attempts
+
+The attempt is given below, with the circuit before it as attempt 0. Each figure is the worst of 50 uA, 1 mA and 2 mA, from `signoff sim signoff/ldo.toml mode_change --corner CORNER --samples 0 -j 2` with ldo_core extracted (2026-12-23, 07:54 to 08:05 UTC).
+
+| Attempt | Change | tt (mV) | slow_cold (mV) | fast_hot (mV) | Side effect |
+|---|---|---|---|---|---|
+| 0 | none | 21.2 | 24.7 | 21.2 | |
+| 1 | R3 (rhigh, 0.5 x 750 um, about 2 MOhm) from pm to the gates of every output mirror but IB_CG (node pm_filtered) | 6.9 | 5.6 | 8.0 | iq at tt 126.6 / 41.1 uA against 126.4 / 41.0 uA, pm_full and pm_low in section 4 |
+
+R3 and the mirror gates (about 220 um2) form a low-pass of a few microseconds. R3 carries no DC current but the leakage of the gates and of its own junction, which lowers pm_filtered by 0.15 mV at tt (operating point of the iq deck) and raises ground current by 0.2 uA in full mode and 0.1 uA in low-power mode. IB_CG stays on pb. While EN is low, MP31 still parks pm at VIN and the mirror gates follow it through R3.
+
+An RC of the same kind was tried before with a bypass of the resistor until RDY, and the operating point then failed more often (ldo_bias: MODE change restarts the regulator, section 4). Without the bypass, the mode_change runs of attempt 1 reached the operating point by ngspice's transient fallback twice at slow_cold (50 uA), once at each load at tt and never at fast_hot, against five times at slow_cold before the change.
+
+## 4. Status
+
+Attempt 1 is kept. Row mode_excursion is met at tt, slow_cold and fast_hot on the extracted core, and row mode_rdy stays met (lowest RDY over VIN 0.999 at each corner). DRC and LVS of ldo_core pass (`signoff run signoff/ldo_core.toml`, 2026-12-23 07:52 UTC). The iq and stability benches were run at the three corners on the same circuit. The other benches of signoff/ldo.toml were not run on this change.
