@@ -56,4 +56,4 @@ Attempt 1 is kept. Row mode_excursion is met at tt, slow_cold and fast_hot on th
 
 The same deck with the circuit before the change, run at tt and 50 uA, gives pm_full 55.73 and pm_low 84.98 deg, against 55.69 and 84.90 deg with R3. The iq deck at fast_hot gives 172.5 / 54.4 uA before the change. Every row that was met is still met. Two figures became worse. In low-power mode the start-up takes 3 to 3.5 us longer, because the mirror gates now settle through R3 after RDY has released the soft-start. Row ramp_overshoot, already open at tt in low-power mode, rose from 38.1 to 46.5 %. A trial deck of attempt 1 with a transmission gate across R3 (0.6 um PMOS on RDY, 0.6 um NMOS on rdyb, so that R3 is shorted until RDY) gave 37.5 % on the ramp_overshoot deck at tt, 5.6 mV on the mode_change deck at slow_cold and 50 uA, and a low-power start-up of 10.1 us at tt, so it recovers the ramp but not the start-up time. That variant was not drawn or run through sign-off. The psr, dc, load_step and dropout benches were not run on this change.
 
-The ramp-overshoot fix (MN21 and MN22, which keep MN18 on pm until RDY) was drawn on a parallel line of the design. With it merged under R3, the drawn core passes DRC and LVS (`signoff run signoff/ldo_core.toml`, 2026-12-23 08:45 UTC), and mode_change at slow_cold gives 6.4 mV and a lowest RDY over VIN of 0.998, but ramp_overshoot at tt in low-power mode reads 23.8 % (`signoff sim signoff/ldo.toml bias_start --corner tt --samples 0 -j 2`, 2026-12-23 08:50 UTC) against 0.0025 % for that fix alone. The same extracted deck with the transmission gate across R3 added by hand gives 0.0029 %. R3 must therefore not be merged with that fix unless the transmission gate is drawn with it, and the merged circuit then needs the mode_change, iq, stability, startup and bias_start benches at the three corners, which were not run.
+The ramp-overshoot fix (MN21 and MN22, which keep MN18 on pm until RDY) was made on a separate branch of the design. With it merged under R3, the drawn core passes DRC and LVS (`signoff run signoff/ldo_core.toml`, 2026-12-23 08:46 UTC), and mode_change at slow_cold gives 6.4 mV and a lowest RDY over VIN of 0.998, but ramp_overshoot at tt in low-power mode reads 23.8 % (`signoff sim signoff/ldo.toml bias_start --corner tt --samples 0 -j 2`, 2026-12-23 08:50 UTC) against 0.0025 % for that fix alone (bias_start: low-power overshoot during a fast VIN ramp, extracted core, section 3). The same extracted deck with the transmission gate across R3 added by hand gives 0.0029 %. R3 must therefore not be merged with that fix unless the transmission gate is drawn with it, and the merged circuit then needs the mode_change, iq, stability, startup and bias_start benches at the three corners, which were not run.
