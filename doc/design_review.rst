@@ -205,9 +205,11 @@ by ``make crossings`` and recorded in doc/crossings.rst.
      - MODE now steers a current onto a second mirror diode that feeds
        the output legs only. The beta-multiplier core and the ready
        detector never see a MODE edge. RDY holds at every corner. R3
-       then slows the output mirror gates to a common pace, and the
-       excursion fell from 21 to 25 mV to 5.6 to 8.0 mV extracted
-       (mode_change bench, signoff sim runs of 2026-12-23, 07:54 UTC).
+       then slows the output mirror gates to a common pace, and MP32
+       and MN23 short it until RDY so that the start-up ramp is not
+       slowed. The excursion fell from 21 to 25 mV to 6.8 to 9.3 mV
+       extracted (mode_change bench, signoff sim runs of 2026-12-23,
+       09:41 UTC).
      - mode_change bench, rows mode_excursion and mode_rdy (CI)
    * - R17
      - A 20 mA to 1 mA load release overshoots by about 110 mV with no

@@ -29,4 +29,4 @@ The change is a first cut and is not ready to merge, for two reasons.
 1. Newton no longer finds every operating point on its own. The trim of the mode_change bench fell back to ngspice's transient operating point three times at tt (output code 11 read 1.101 V), where the design before the change converged at every code. A trial with .nodeset on pb, n1 and pm converged at every code, so the bias is the cause. A 10 MOhm tie from pm to pb helped in trial decks but did not remove every fallback at 20 mA.
 2. Ground current rose from 120.6 to 127.0 uA in full mode and from 36.9 to 41.2 uA in low-power mode at tt (`signoff sim signoff/ldo.toml iq --corner tt`, before and after). The pm branch accounts for 0.5 uA of it. The rest points to the narrow MN17 (1 um) and the higher drain voltage of MN17 and MN18 against the core diode MN1, which raise every output copy.
 
-Filtering pm through 2 MOhm into the output gates (a separate node bypassed until RDY) cut the excursion to 0.7 and 2.4 mV at 2 mA in trial decks, but made the operating point fail more often, and was dropped. Adding 3 pF on pm gave 2.5 and 6.2 mV, but slows pm after EN to about 20 us in low-power mode. The filter without the bypass was later kept, as R3 (Mode change: VOUT excursion, section 3).
+Filtering pm through 2 MOhm into the output gates (a separate node bypassed until RDY) cut the excursion to 0.7 and 2.4 mV at 2 mA in trial decks, but made the operating point fail more often, and was dropped. Adding 3 pF on pm gave 2.5 and 6.2 mV, but slows pm after EN to about 20 us in low-power mode. The filter was later kept as R3, first without the bypass and then, once MN18 had to stay on pm until RDY, shorted until RDY by MP32 and MN23 (Mode change: VOUT excursion, section 3).
