@@ -224,3 +224,19 @@ then rewritten by hand::
 
     make crossings
     tools/crossings_tables.py "make crossings, DATE" > doc/crossings_results.rst
+
+7. Changes after the crossing run
+---------------------------------
+
+The circuit changed after the crossing run of 2026-12-23 06:07 UTC, and
+the crossings were not run again. The changes are the following:
+MN21 and MN22 in ldo_bias keep the output mirrors at full-mode current
+until RDY (ramp_overshoot in low-power mode), R3 with its RDY bypass
+MP32 and MN23 filters the output mirror gates (mode_excursion), RSH and
+CSH shunt the injector's input above 2 MHz (function at slow_cold), and
+the benches' starting guesses follow the supply, load and corner. A hand
+run of the bias_start deck at ss -20 C and 2.0 V with the first of these
+changes read 17.6 % for ramp_overshoot in low-power mode with wcs
+passives, still above its limit, and below 0.001 % with bcs passives.
+Every figure of sections 3 to 5 therefore belongs to the earlier
+circuit.
