@@ -36,3 +36,7 @@ Attempt 2 meets the row but takes the gate loop to within 1.6 dB of oscillation 
 ## 4. Fix
 
 C_F was raised from 2 to 3 pF with the OTA tail raised from 2 to 3 uA, so the crossover stays where it was while a larger share of the VOUT dip reaches node a through C_F and PG starts to move sooner (the change of the phase-margin note, stability: phase margin at 50 uA, fast_hot). The load_step bench on the schematic (`signoff sim signoff/ldo.toml load_step --samples 0`, 2026-12-23) then gives 181.6 mV at tt, 177.0 mV at slow_cold and 199.9 mV at fast_hot, so the row is met at every corner with almost no margin at fast_hot.
+
+## Later circuit
+
+After the mode-change filter (R3 with its RDY bypass) and the injector shunt (RSH, CSH) were added, the clean-clone CI run of 2026-12-23 11:47 UTC reads 200.6 mV at fast_hot against the 200 mV limit (183.1 mV at tt, 183.2 mV at slow_cold). It read 199.6 mV before those changes. No attempt has been made on the later circuit, and the row is pending.
