@@ -36,7 +36,9 @@ def worst(values, row):
 
 def printed(run, bench, pattern, name):
     found = {}
-    for log in sorted((run / "spec" / bench).glob(pattern + "/run.log")):
+    logs = sorted((run / "spec" / bench).glob(pattern + "/run.log"))
+    logs += sorted((run / "spec" / bench).glob(pattern + "/command.log"))
+    for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             if line.startswith(name + " = "):
                 found[log.parent.name] = float(line.split("=")[1])
