@@ -31,3 +31,7 @@ Between attempt 2 and attempt 3 the circuit changed on merge, so the attempt-2 m
 ## 4. Status
 
 The row stays open. On the present circuit the worst figure is 7.79 dB at tt, 2.0 V, where the model gives -45.70 dB against -37.91 dB for the extracted regulator and -39.59 dB for the schematic regulator. At the time of attempt 2 the worst figure was 12.47 dB at slow_cold, 2.0 V, where the model gave -53.1 dB against -40.6 dB and the schematic regulator -41.0 dB. There the trim chose C_B code 5. With sense sources in copies of the OTA, second-stage and injector netlists, the schematic's injector current reads 1.056 times the C_F current and lags it by 0.7 degrees, which the model reproduces to within 1.3 %. The model then sits close to a null of its own: g_md from 20 to 40 uS gives -54 to -59 dB, and g_sv from 0 to 30 uS gives -48 to -53 dB. The circuit's floor of about -41 dB at codes 4 and 5 must therefore come from a supply path that the model does not have. The bias currents of the OTA tail and of the boost sinks at nodes a and d also follow VIN (2.0 to 2.2 % ripple at IB_OTA at tt), and the capacitance of a, d and CGS to VSS is left out, so these were the next paths to add. Attempt 3 added the OTA's sinks and showed that their common current does not set the floor. The in-phase floor remains. About half of it goes away with a quiet bias supply, although the model already carries the bias ripple of the second-stage sink and, through the measured admittance, of the injector, and its path is not yet found.
+
+## Final circuit
+
+With the mode-change filter and its bypass added to ldo_bias, the clean-clone CI run of 2026-12-23 11:47 UTC reads an error of 0.88 / 2.22 dB at tt, 0.32 / 1.11 dB at slow_cold and 2.21 / 4.42 dB at fast_hot (VIN 1.6 / 2.0 V), with the kept model of attempt 2. The row misses only at fast_hot, 2.0 V. No attempt was made on this circuit.
