@@ -89,6 +89,7 @@ model-test:
 signoff: netlist layout
 	signoff run signoff/ldo_core.toml
 	signoff run signoff/ldo.toml
+	tools/op_fallback.sh
 
 test: netlist unit-test signoff
 

@@ -219,6 +219,8 @@ def block_run(cb_code, out_code):
     text = f"""model_blocks  operating points of the leaf schematics
 .include {HEADER}
 {leaves}
+* the header names the extracted core's nets, these leaves keep theirs
+.include {BENCH}/core_schematic.inc
 
 .subckt core_probe VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG
 xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST NR  ldo_bias

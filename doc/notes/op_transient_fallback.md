@@ -16,10 +16,15 @@ bench/core_nodeset.inc now computes the guesses of PG, node a and node d from th
 
 With these changes the following `signoff sim signoff/ldo.toml BENCH --samples 0 -j 2` runs (2026-12-23) contain no transient fallback and no failed stepping, and their logs are 12 to 80 kB: stability, psr, mode_change and load_step at slow_cold, and dc at tt with two mismatch samples (`--samples 2`). Compared with the clean-clone CI run of 2026-12-23 06:07 UTC, every figure of these runs agrees within 1e-4 relative except three points that had used the fallback: gate_peak_full at slow_cold 5 mA (-3.382 to -3.379 dB), gate_peak_low at slow_cold 500 uA (-3.951 to -3.950 dB) and undershoot at slow_cold (182.46 to 182.44 mV).
 
-## 4. Still open
+## 4. Later circuit
 
-The clean-clone CI run of 2026-12-23 11:47 UTC, on the circuit with the later ramp, mode-change and injector changes, has 5 run logs with the fallback against 30 before: dc at fast_hot in low-power mode, function at fast_hot, psr at fast_hot 1.6 V and at slow_cold 2.0 V, and the model bench at fast_hot 1.6 V. Only the function case has been traced (below); the others are not analysed yet.
+The clean-clone CI run of 2026-12-23 11:47 UTC, on the circuit with the later ramp, mode-change and injector changes, has 5 run logs with the fallback against 30 before: dc at fast_hot in low-power mode, function at fast_hot, psr at fast_hot 1.6 V and at slow_cold 2.0 V, and the model bench at fast_hot 1.6 V.
 
+Outside the function bench the cause was again the guesses. A hand run of the psr deck at ff 85 C, 1.6 V and 20 mA converged directly once every net of the circuit was guessed from a solution, and setting the guesses back one group at a time left two nets that each sufficed alone: the bias core's n1, whose guess was a fixed 0.62 V against 0.538 V at ff 85 C, and the ready detector's node ok. The corner guesses of CGS and IB_CG had also drifted (0.45 against 0.338 V, 1.17 against 1.044 V) with the injector's shunt. The transient fallback had left that point's VOUT 2 mV low (1.2002 against 1.2022 V).
+
+The guesses were fitted again, over the operating points of the regulator with the extracted core at tt, ss and ff, at 27 C and at each corner's temperature, VIN 1.45 to 2.0 V, 50 uA to 20 mA and both modes (160 points), and now cover the bias core's inner nets and the injector's mirror node as well. Those nets are named differently in the extracted core (xbias_n1) and in the leaf schematics (xbias.n1), and ngspice stops with a syntax error on an expression for a node that does not exist, so each configuration states which netlist it simulates (bench/core_extracted.inc in the sign-off configuration, bench/core_schematic.inc in the crossing configurations and the model bench's block deck). With the new guesses all 160 points converge without any stepping in hand runs of the psr deck's operating point (2026-12-23), and these single-bench runs contain neither the fallback nor stepping (2026-12-23): `signoff sim signoff/ldo.toml psr --corner fast_hot` and `--corner slow_cold`, `dc --corner fast_hot`, `model --corner fast_hot` (each `--samples 0 -j 2`), and `signoff sim crossings/ldo_crossings.toml psr --corner fast_hot_2v0_wcs` on the leaf schematics. psr_100k at fast_hot 1.6 V moved from -39.328 to -39.332 dB, the only figure of those runs that had come from the fallback.
+
+`make test` now ends with tools/op_fallback.sh, which lists every run log of both sign-off configurations that contains the fallback and fails unless signoff/pending lists the item op_fallback.
 
 The function and startup benches each keep one fallback (function at fast_hot, startup at tt), at their first operating point with EN low. In the disabled core several nets are held only by leakage (CGS, nodes a and d, the injector's mirror node, three nets of the bias core), and a hand run of the function deck at fast_hot failed every stepping even with a guess for every net of the circuit taken from the transient solution. The cure is in the circuit: EN must clamp those nets to a rail while the regulator is disabled. That change is not made yet, and the item op_fallback in signoff/pending says so.
 
