@@ -99,7 +99,9 @@ signoff/ldo.toml simulates the core from its extracted layout.
 
 Run the tests as CI does (netlists, the layout, the tests of the project's
 own measurements, then `signoff run` on signoff/ldo_core.toml and
-signoff/ldo.toml):
+signoff/ldo.toml, and last tools/op_fallback.sh, which fails when a run
+log used ngspice's transient operating point and signoff/pending does
+not list it):
 
     make test
 
