@@ -112,7 +112,8 @@ PLOT_RUN ?= build/plots/run
 .PHONY: plot-run plots
 plot-run: netlist layout
 	signoff sim signoff/ldo.toml psr stability load_step startup mode_change \
-	    --corner tt --samples 0 --at curves=1 -j 8 --out $(PLOT_RUN)
+	    --corner tt --samples 0 --at curves=1 -j 8 --out $(PLOT_RUN) \
+	    || echo "plot-run: signoff sim exited non-zero, see the rows above; plots fails on any missing curve"
 
 build/venv/bin/python:
 	python3 -m venv build/venv

@@ -75,7 +75,7 @@ def loop_gain(run, label):
     finish(figure, "loop_gain.png", label)
 
 
-def transient(run, bench, words, name, title, file, window=None):
+def transient(run, label, bench, words, name, title, file, window=None):
     where = folder(run, bench, *words)
     data = columns(where / file)
     figure, axis = plt.subplots(figsize=(6, 3))
@@ -101,14 +101,14 @@ def main():
     if not values.is_file():
         sys.exit("error: %s holds no finished run" % run)
     stamp = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
-    label = "signoff sim run %s, %s UTC" % (run.name, stamp.strftime("%Y-%m-%d %H:%M"))
+    label = "make plot-run, %s UTC, %s" % (stamp.strftime("%Y-%m-%d %H:%M"), run)
     FIGURES.mkdir(parents=True, exist_ok=True)
     rejection(run, label)
     loop_gain(run, label)
-    transient(run, "load_step", [], "load_step.png", "load 0.1 to 20 mA and back, 1 us edges, tt",
+    transient(run, label, "load_step", [], "load_step.png", "load 0.1 to 20 mA and back, 1 us edges, tt",
               "load_step.txt")
-    transient(run, "startup", [], "startup.png", "EN at 1 us, full mode, 50 uA, tt", "startup.txt")
-    transient(run, "mode_change", ["iload_0.002"], "mode_change.png",
+    transient(run, label, "startup", [], "startup.png", "EN at 1 us, full mode, 50 uA, tt", "startup.txt")
+    transient(run, label, "mode_change", ["iload_0.002"], "mode_change.png",
               "MODE full to low power at 10 us and back at 50 us, 2 mA, tt", "mode_change.txt",
               (1.17, 1.23))
 
