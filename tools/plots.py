@@ -107,7 +107,7 @@ def main():
     loop_gain(run, label)
     transient(run, label, "load_step", [], "load_step.png", "load 0.1 to 20 mA and back, 1 us edges, tt",
               "load_step.txt")
-    transient(run, label, "startup", [], "startup.png", "EN at 1 us, full mode, 50 uA, tt", "startup.txt")
+    transient(run, label, "startup", [], "startup.png", "EN high at 1 us, low at 41 us, high again at 46 us, full mode, 50 uA, tt", "startup.txt")
     transient(run, label, "mode_change", ["iload_0.002"], "mode_change.png",
               "MODE full to low power at 10 us and back at 50 us, 2 mA, tt", "mode_change.txt",
               (1.17, 1.23))
