@@ -25,9 +25,11 @@ The injector's current lags N·C_B·dV_IN/dt by the time constant
 tau_inj of the bank's CGS node and the injector mirror. The second
 stage's sink current grows by g_sv per volt of VIN above its level at the
 DC operating point, because its bias follows VIN and its drain
-conductance returns to VSS. Both paths set the floor of the rejection at
-the best C_B code, since they are out of phase with the C_F current that
-the injector cancels.
+conductance returns to VSS. The ripple of the sink's bias is partly in
+quadrature with VIN, about half of it from the mode-change filter of the
+bias block, so the sink also draws C_sv dV_IN/dt. Both paths
+set the floor of the rejection at the best C_B code, since they are out
+of phase with the C_F current that the injector cancels.
 
 Nodes a and d are written as deviations from their balanced levels and
 are referred to VIN, because both sit one PMOS gate voltage below VIN and
@@ -50,7 +52,7 @@ of one node::
     injector tau_inj di_J/dt = -i_J - N C_B dV_IN/dt
     C_C      C_C dv_C/dt = -i_Z
     PG       (C_gs + C_gd) dv_PG/dt - C_gd dv_OUT/dt
-                 = i_2 + i_Z - g_sv (V_IN - V_IN,op) + C_gs dV_IN/dt
+                 = i_2 + i_Z - g_sv (V_IN - V_IN,op) + (C_gs - C_sv) dV_IN/dt
     VOUT     (C_out + C_F + C_gd) dv_OUT/dt - C_F dx_d/dt - C_gd dv_PG/dt
                  = I_pass - I_load + C_F dV_IN/dt
 
@@ -202,6 +204,9 @@ below.
    * - sink_vin
      - S
      - growth g_sv of the second-stage sink per volt of VIN
+   * - sink_vin_cap
+     - F
+     - growth C_sv of the second-stage sink per dV_IN/dt, either sign
    * - gmp, gdsp
      - S
      - pass device g_m and g_ds at I_op
@@ -399,6 +404,11 @@ circuit, which makes the model's undershoot smaller than the transistor
 figure. The OTA has no offset. Node capacitance to VSS at a, d and CGS,
 which the extracted core carries from the VSS shields of those tracks,
 is left out, and of the bias only the second-stage sink follows VIN. The
+supply current that the OTA's tail and boost sinks draw from nodes a and
+d is left out as well, which makes the model's rejection at the trimmed code 1 to
+4 dB shallower than that of the schematic regulator. g_sv and C_sv are
+taken at 100 kHz, so the sink's supply current is an estimate at other
+frequencies. The
 parameters of the tests are estimates. The model bench (model/bench.py,
 bench ``model`` of signoff/ldo.toml) writes a parameter file from block
 runs at each corner and VIN and compares the model's 100 kHz rejection

@@ -259,6 +259,7 @@ let bench_admittance = i(v.xdut.xcore.vsense_inj)/v(vin)
 {show("injector_admittance_imag", "imag(bench_admittance)")}
 {show("schematic_psr_db", "db(v(vout)/v(vin))")}
 {show("sink_bias_ripple", "real(v(xdut.xcore.ib_s2)/v(vin))")}
+{show("sink_bias_ripple_imag", "imag(v(xdut.xcore.ib_s2)/v(vin))")}
 
 * low-power mode, 1 mA
 alterparam mode=0
@@ -433,6 +434,8 @@ def parameters(blocks, cb_code):
         put(f"is2_{tag}", get(f"is2_{tag}"), source + ", M6 sink current")
     put("sink_vin", get("gm6") * get("sink_bias_ripple") + get("gds6"),
         "schematic, M6 g_m times the ripple of its bias gate per VIN at 100 kHz, plus its g_ds, 20 mA")
+    put("sink_vin_cap", get("gm6") * get("sink_bias_ripple_imag") / (2 * math.pi * FREQ),
+        "schematic, M6 g_m times the quadrature ripple of its bias gate per VIN, over omega, 100 kHz, 20 mA")
     put("gmp", get("gmp"), "schematic, pass device in the regulator, 20 mA")
     put("gdsp", get("gdsp"), "schematic, pass device in the regulator, 20 mA")
     cgd = get("pass_cgd")

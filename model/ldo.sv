@@ -33,7 +33,7 @@ module ldo #(parameter real DT = 1e-10) (
   real gm2_full,   gm2_low;
   real ro2_full,   ro2_low;
   real is2_full,   is2_low;
-  real sink_vin;
+  real sink_vin, sink_vin_cap;
   real gmp, gdsp, cgs, cgd;
   real kp, vtp, iop;
 
@@ -75,7 +75,8 @@ module ldo #(parameter real DT = 1e-10) (
     param_name = '{"vref", "injector_gain", "injector_tau", "cf", "cc", "rz", "cout",
                    "gm1_full", "gm1_low", "ro1_full", "ro1_low", "ca", "cd",
                    "gmd_full", "gmd_low", "itail_full", "itail_low",
-                   "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low", "sink_vin",
+                   "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low",
+                   "sink_vin", "sink_vin_cap",
                    "gmp", "gdsp", "cgs", "cgd", "kp", "vtp", "iop"};
     for (int code = 0; code < 16; code++)
       param_name.push_back($sformatf("divider_ratio_%0d", code));
@@ -153,6 +154,7 @@ module ldo #(parameter real DT = 1e-10) (
     is2_full      = param("is2_full");
     is2_low       = param("is2_low");
     sink_vin      = param("sink_vin");
+    sink_vin_cap  = param("sink_vin_cap");
     gmp           = param("gmp");
     gdsp          = param("gdsp");
     cgs           = param("cgs");
@@ -191,7 +193,9 @@ module ldo #(parameter real DT = 1e-10) (
   // mass * dx/dt = net_current(x) + drive * dVIN/dt.
   // The second stage's sink grows by sink_vin per volt of VIN above its
   // level at the DC operating point, for its bias follows VIN and its
-  // drain conductance returns to VSS.
+  // drain conductance returns to VSS. Part of the bias ripple is in
+  // quadrature with VIN (the mode-change filter), and sink_vin_cap
+  // carries it as a current per dVIN/dt.
   // The injector current lags N C_B dVIN/dt by injector_tau, the pole
   // of the bank's CGS node and the injector mirror. Without it the
   // cancellation of C_F is exact in phase, and the rejection at the best
@@ -243,7 +247,7 @@ module ldo #(parameter real DT = 1e-10) (
     drive[A] = 0.0;
     drive[J] = -injection;
     drive[C] = 0.0;
-    drive[G] = cgs;
+    drive[G] = cgs - sink_vin_cap;
     drive[O] = cf;
   endtask
 
