@@ -27,9 +27,9 @@ stage's sink current grows by g_sv per volt of VIN above its level at the
 DC operating point, because its bias follows VIN and its drain
 conductance returns to VSS. The ripple of the sink's bias is partly in
 quadrature with VIN, about half of it from the mode-change filter of the
-bias block, so the sink also draws C_sv dV_IN/dt. Both paths
-set the floor of the rejection at the best C_B code, since they are out
-of phase with the C_F current that the injector cancels.
+bias block, so the sink also draws C_sv dV_IN/dt. Both paths set the
+floor of the rejection at the best C_B code, since they are out of phase
+with the C_F current that the injector cancels.
 
 Nodes a and d are written as deviations from their balanced levels and
 are referred to VIN, because both sit one PMOS gate voltage below VIN and
@@ -405,11 +405,11 @@ figure. The OTA has no offset. Node capacitance to VSS at a, d and CGS,
 which the extracted core carries from the VSS shields of those tracks,
 is left out, and of the bias only the second-stage sink follows VIN. The
 supply current that the OTA's tail and boost sinks draw from nodes a and
-d is left out as well, which makes the model's rejection at the trimmed code 1 to
-4 dB shallower than that of the schematic regulator. g_sv and C_sv are
-taken at 100 kHz, so the sink's supply current is an estimate at other
-frequencies. The
-parameters of the tests are estimates. The model bench (model/bench.py,
+d is left out as well, which makes the model's rejection at the trimmed
+code 1 to 4 dB shallower than that of the schematic regulator. Both g_sv
+and C_sv are taken at 100 kHz, so the sink's supply current is an
+estimate at other frequencies. The parameters of the tests are
+estimates. The model bench (model/bench.py,
 bench ``model`` of signoff/ldo.toml) writes a parameter file from block
 runs at each corner and VIN and compares the model's 100 kHz rejection
 with the transistor level, as given in the design-failure note on the
