@@ -67,6 +67,8 @@ BLOCKS["bias"] = dict(
         ("MN5", "n", "su n1 VSS VSS", 4, 2, 1),
         ("MN6", "n", "pb su kick VSS", 0.6, 1, 1),
         ("MN7", "n", "kick EN VSS VSS", 0.6, 1, 1),
+        ("MP33", "p", "pd EN VIN VIN", 0.6, 0.4, 1),
+        ("MP34", "p", "kick EN VIN VIN", 0.6, 0.4, 1),
         ("C1", "cmim", "su VIN", 4),
         ("MP6", "p", "pd pd VIN VIN", 8, 2, 2),
         ("C3", "cmim", "pd VIN", 8),
@@ -158,19 +160,21 @@ BLOCKS["ota"] = dict(
           ["M3.1", "M4.1", "M4.2", "M3.2"]])
 BLOCKS["stage2"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "A": "A", "D": "D", "PG": "PG",
-           "VOUT": "VOUT", "RDY": "RDY", "IB_S2": "IB_S2"},
+           "VOUT": "VOUT", "RDY": "RDY", "IB_S2": "IB_S2", "EN": "EN"},
     devices=[
         ("M5", "p", "PG A VIN VIN", 90, 1, 9),
         ("MSD", "n", "IB_S2 IB_S2 VSS VSS", 2, 2, 1),
         ("M6", "n", "PG IB_S2 VSS VSS", 90, 2, 9),
         ("RZ", "rppd", "ZC A", 1, 50),
         ("MPU", "p", "PG RDY VIN VIN", 20, 0.4, 2),
+        ("MPA", "p", "A EN VIN VIN", 0.6, 0.4, 1),
+        ("MPD", "p", "D EN VIN VIN", 0.6, 0.4, 1),
     ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 42)]
       + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 41)],
     rows=[])
 BLOCKS["injector"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "CGS": "CGS", "A": "A",
-           "IB_INJ": "IB_INJ", "IB_CG": "IB_CG"},
+           "IB_INJ": "IB_INJ", "IB_CG": "IB_CG", "EN": "EN"},
     devices=[
         ("MB1", "n", "IB_INJ IB_INJ SB1 VSS", 4, 2, 1),
         ("RB1", "rhigh", "SB1 SB1M", 0.5, 25),
@@ -184,6 +188,10 @@ BLOCKS["injector"] = dict(
         ("CDG", "cmim", "IB_CG VSS", 26),
         ("RSH", "rhigh", "CGS SHUNT", 0.5, 25),
         ("CSH", "cmim", "SHUNT VSS", 22),
+        ("MPE", "p", "enb EN VIN VIN", 0.6, 0.4, 1),
+        ("MNE", "n", "enb EN VSS VSS", 0.6, 0.45, 1),
+        ("MPC", "p", "X EN VIN VIN", 0.6, 0.4, 1),
+        ("MNC", "n", "CGS enb VSS VSS", 0.6, 0.45, 1),
         ("MCG", "n", "X IB_CG CGS VSS", 2, 1, 1),
         ("MSK", "n", "CGS IB_INJ SK1 VSS", 4, 2, 1),
         ("RK1", "rhigh", "SK1 SK1M", 0.5, 25),
@@ -197,8 +205,10 @@ BLOCKS["injector"] = dict(
     ] + [("RO%d%s" % (i, ab), "rhigh", ("SO%d SO%dM" if ab == "A" else
           "SO%dM VSS") % ((i, i) if ab == "A" else (i,)), 0.5, 25)
          for i in range(1, 5) for ab in "AB"],
+    # MPC stands in the mirror's row. In a row of its own the track of X
+    # ran beside enb and VIN, and 15 fF more on X raised the 2.5 MHz ripple.
     rows=[["MNO1", "MNO2", "MB1", "MSK", "MNO3", "MNO4", "MB2", "MCG"],
-          ["MPO.1", "MPO.2", "MPX", "MPO.3", "MPO.4"]])
+          ["MPC", "MPO.1", "MPO.2", "MPX", "MPO.3", "MPO.4"]])
 BLOCKS["cbank"] = dict(
     ports={"VIN": "VIN_CB", "VSS": "VSS", "CGS": "CGS",
            "TRIM_CB2": "TRIM_CB2", "TRIM_CB1": "TRIM_CB1",

@@ -194,12 +194,13 @@ def operating_point_lines(tag):
     tagged("gm2", device("xstage2", "p:xm5") + "[gm]")
     tagged("is2", device("xstage2", "n:xm6") + "[ids]")
     tagged("gm3", device("xota", "p:xm3") + "[gm]")
-    for group, devices in (("gds_a", [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A]),
-                           ("gds_d", [("xota", name) for name in OTA_D]),
+    for group, devices in (("gds_a", [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A]
+                                     + [("xstage2", "p:xmpa")]),
+                           ("gds_d", [("xota", name) for name in OTA_D] + [("xstage2", "p:xmpd")]),
                            ("gds_pg", [("xstage2", name) for name in STAGE_PG])):
         tagged(group, " + ".join(device(path, name) + "[gds]" for path, name in devices))
-    drains_a = [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A]
-    drains_d = [("xota", name) for name in OTA_D]
+    drains_a = [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A] + [("xstage2", "p:xmpa")]
+    drains_d = [("xota", name) for name in OTA_D] + [("xstage2", "p:xmpd")]
     def gate(path, name):
         base = device(path, name)
         return f"{base}[cgg] + {base}[cgsol] + {base}[cgdol]"
@@ -224,8 +225,8 @@ def block_run(cb_code, out_code):
 xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST NR  ldo_bias
 xss      VIN VSS TAP REF FB RDY                            ldo_softstart
 xota     VIN VSS REF FB A D IB_OTA IB_BST TAIL             ldo_ota
-xstage2  VIN VSS A D PG VOUT RDY IB_S2                     ldo_stage2
-xinj     VIN VSS CGS_INJ A_INJ IB_INJ IB_CG                ldo_injector
+xstage2  VIN VSS A D PG VOUT RDY IB_S2 EN                  ldo_stage2
+xinj     VIN VSS CGS_INJ A_INJ IB_INJ IB_CG EN             ldo_injector
 xcbank   VIN_CB VSS CGS TRIM_CB2 TRIM_CB1 TRIM_CB0         ldo_cbank
 Vsense_bank  CGS   CGS_INJ  0
 Vsense_inj   A_INJ A        0

@@ -12,10 +12,10 @@ xss      VIN VSS TAP REF FB RDY                            ldo_softstart
 
 * regulation loop
 xota     VIN VSS REF FB A D IB_OTA IB_BST TAIL             ldo_ota
-xstage2  VIN VSS A D PG VOUT RDY IB_S2                     ldo_stage2
+xstage2  VIN VSS A D PG VOUT RDY IB_S2 EN                  ldo_stage2
 
 * capacitor cancellation
-xinj     VIN VSS CGS A IB_INJ IB_CG                        ldo_injector
+xinj     VIN VSS CGS A IB_INJ IB_CG EN                     ldo_injector
 * the bank's plates have their own pin so that a bench can hold them quiet
 xcbank   VIN_CB VSS CGS TRIM_CB2 TRIM_CB1 TRIM_CB0         ldo_cbank
 

@@ -99,6 +99,17 @@ C {lab_pin.sym} 520 60 0 0 {name=l59 lab=enb}
 C {lab_pin.sym} 560 30 0 1 {name=l60 lab=n1}
 C {lab_pin.sym} 560 90 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 560 60 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 60 0 0 {name=MP33 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 60 0 0 {name=lMP33_g lab=EN}
+C {lab_pin.sym} 740 30 0 1 {name=lMP33_s lab=VIN}
+C {lab_pin.sym} 740 90 0 1 {name=lMP33_d lab=pd}
+C {lab_pin.sym} 740 60 0 1 {name=lMP33_b lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 60 0 0 {name=MP34 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 60 0 0 {name=lMP34_g lab=EN}
+C {lab_pin.sym} 1100 30 0 1 {name=lMP34_s lab=VIN}
+C {lab_pin.sym} 1100 90 0 1 {name=lMP34_d lab=kick}
+C {lab_pin.sym} 1100 60 0 1 {name=lMP34_b lab=VIN}
+T {MP33 and MP34 hold pd (and sx through R2) and kick at VIN while EN is low. xm is left to MN22, because from VIN it delays pm at enable and RDY then finds no second-stage sink in low power} 700 110 0 0 0.2 0.2 {}
 T {start-up} -40 230 0 0 0.3 0.3 {}
 T {MP5 is a weak pull-up that MN5 overrides once the core runs. C1 lifts su with a fast VIN ramp} -40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MP5 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -13,6 +13,7 @@ C {iopin.sym} -380 -380 0 0 {name=p3 lab=CGS}
 C {iopin.sym} -380 -360 0 0 {name=p4 lab=A}
 C {iopin.sym} -380 -340 0 0 {name=p5 lab=IB_INJ}
 C {iopin.sym} -380 -320 0 0 {name=p6 lab=IB_CG}
+C {ipin.sym} -380 -300 0 0 {name=p7 lab=EN}
 T {sink bias} -20 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l1 lab=IB_INJ}
@@ -136,3 +137,25 @@ C {sg13g2_pr/cap_cmim.sym} 1780 100 0 0 {name=CSH w=22u l=22u m=1 model=cap_cmim
 C {lab_pin.sym} 1780 70 0 0 {name=lCSH_t lab=SHUNT}
 C {lab_pin.sym} 1780 130 0 0 {name=lCSH_b lab=VSS}
 T {80 kOhm and 0.73 pF shunt CGS above 2 MHz. In low power the injection at 2.5 MHz outgrew the current that C_F draws through the slowed OTA mirror} 1640 140 0 0 0.2 0.2 {}
+T {disable} -20 740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MPE l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=lMPE_g lab=EN}
+C {lab_pin.sym} 20 770 0 1 {name=lMPE_s lab=VIN}
+C {lab_pin.sym} 20 830 0 1 {name=lMPE_d lab=enb}
+C {lab_pin.sym} 20 800 0 1 {name=lMPE_b lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 800 0 0 {name=MNE l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 800 0 0 {name=lMNE_g lab=EN}
+C {lab_pin.sym} 200 770 0 1 {name=lMNE_d lab=enb}
+C {lab_pin.sym} 200 830 0 1 {name=lMNE_s lab=VSS}
+C {lab_pin.sym} 200 800 0 1 {name=lMNE_b lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MPC l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 800 0 0 {name=lMPC_g lab=EN}
+C {lab_pin.sym} 540 770 0 1 {name=lMPC_s lab=VIN}
+C {lab_pin.sym} 540 830 0 1 {name=lMPC_d lab=X}
+C {lab_pin.sym} 540 800 0 1 {name=lMPC_b lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=MNC l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 800 0 0 {name=lMNC_g lab=enb}
+C {lab_pin.sym} 720 770 0 1 {name=lMNC_d lab=CGS}
+C {lab_pin.sym} 720 830 0 1 {name=lMNC_s lab=VSS}
+C {lab_pin.sym} 720 800 0 1 {name=lMNC_b lab=VSS}
+T {X to VIN and CGS to VSS while EN is low. CGS then starts from VSS, where MCG recharges it quickly once IB_CG rises} 500 850 0 0 0.2 0.2 {}

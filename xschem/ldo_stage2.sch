@@ -15,6 +15,7 @@ C {opin.sym} -380 -340 0 0 {name=p5 lab=PG}
 C {iopin.sym} -380 -320 0 0 {name=p6 lab=VOUT}
 C {ipin.sym} -380 -300 0 0 {name=p7 lab=RDY}
 C {iopin.sym} -380 -280 0 0 {name=p8 lab=IB_S2}
+C {ipin.sym} -380 -260 0 0 {name=p9 lab=EN}
 T {common source} -20 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -300 0 0 {name=M5 l=1u w=90u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -270 0 1 {name=l1 lab=PG}
@@ -252,6 +253,17 @@ C {lab_pin.sym} 320 100 0 0 {name=l20 lab=RDY}
 C {lab_pin.sym} 360 70 0 1 {name=l21 lab=VIN}
 C {lab_pin.sym} 360 100 0 1 {name=l22 lab=VIN}
 T {pass held off until RDY, stronger than the sink} 380 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 100 0 0 {name=MPA l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 100 0 0 {name=lMPA_g lab=EN}
+C {lab_pin.sym} 700 70 0 1 {name=lMPA_s lab=VIN}
+C {lab_pin.sym} 700 130 0 1 {name=lMPA_d lab=A}
+C {lab_pin.sym} 700 100 0 1 {name=lMPA_b lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 100 0 0 {name=MPD l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 100 0 0 {name=lMPD_g lab=EN}
+C {lab_pin.sym} 1040 70 0 1 {name=lMPD_s lab=VIN}
+C {lab_pin.sym} 1040 130 0 1 {name=lMPD_d lab=D}
+C {lab_pin.sym} 1040 100 0 1 {name=lMPD_b lab=VIN}
+T {a and d at VIN while EN is low, so M5 and the OTA mirror are off. Minimum size, because both nodes are high impedance} 700 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1180 0 0 {name=CF28 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 1150 0 0 {name=lCF28_t lab=D}
 C {lab_pin.sym} 1300 1210 0 0 {name=lCF28_b lab=VOUT}
