@@ -73,5 +73,6 @@ The rows of the benches run on attempt 3 are given in the table below, with the 
 | undershoot (mV) | not run (183.1) | 183.7 (183.2) | 201.5 (200.6) |
 | release_overshoot (mV) | not run (163.4) | 190.1 (189.8) | 155.7 (155.5) |
 | injection_gain (nA/V) | 1890 (1890) | 2072 (2072) | 1700 (1700) |
+| model_psr (dB) | 2.321 (2.215) | not run (1.109) | not run (4.416) |
 
-The iq rows are judged at tt, which was not run. At fast_hot a trial run of the iq deck of the attempt-3 run folder on the extraction of the circuit before the change reads the same 172.6 and 54.49 uA, because every switch is off while EN is high. injection_gain is from `signoff run signoff/ldo_core.toml -j 2` of 2026-12-23, which passes DRC, LVS and its row.
+The iq rows are judged at tt, which was not run. At fast_hot a trial run of the iq deck of the attempt-3 run folder on the extraction of the circuit before the change reads the same 172.6 and 54.49 uA, because every switch is off while EN is high. model_psr is from `signoff sim signoff/ldo.toml model --corner tt --samples 0 -j 2` of 2026-12-23, whose transistor rejection at 100 kHz reads -37.49 dB at VIN 1.6 V (-37.62 dB for psr_100k at tt before). injection_gain is from `signoff run signoff/ldo_core.toml -j 2` of 2026-12-23, which passes DRC, LVS and its row.
