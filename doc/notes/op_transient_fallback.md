@@ -26,7 +26,7 @@ The guesses were fitted again, over the operating points of the regulator with t
 
 `make test` now ends with tools/op_fallback.sh, which lists every run log of both sign-off configurations that contains the fallback and fails unless signoff/pending lists the item op_fallback.
 
-The function and startup benches each keep one fallback (function at fast_hot, startup at tt), at their first operating point with EN low. In the disabled core several nets are held only by leakage (CGS, nodes a and d, the injector's mirror node, three nets of the bias core), and a hand run of the function deck at fast_hot failed every stepping even with a guess for every net of the circuit taken from the transient solution. The cure is in the circuit: EN must clamp those nets to a rail while the regulator is disabled. That change is not made yet, and the item op_fallback in signoff/pending says so. The clamps have since been added, and the note "ldo_core: nets of the disabled core held only by leakage" (sections 3 and 4) gives the devices and the runs.
+On the circuit before the EN clamps, the function and startup benches each kept one fallback (function at fast_hot, startup at tt), at their first operating point with EN low. In the disabled core several nets were held only by leakage (CGS, nodes a and d, the injector's mirror node, three nets of the bias core), and a hand run of the function deck at fast_hot failed every stepping even with a guess for every net of the circuit taken from the transient solution. EN now clamps those nets, and the note "ldo_core: nets of the disabled core held only by leakage" (sections 3 and 4) gives the devices and the runs.
 
 In the single-bench runs made before those circuit changes, mismatch sample 1 in full mode still read 0 V at the dc bench's first point (VIN 1.45 V at the source, 20 mA). With the new guesses the operating point of that sample is found at VIN 1.48 V and above, and at 1.46 V the only solution found is the disabled one, so that sample appears to need a higher supply to stay enabled than the specification's lowest VIN. A hand run of that sample's deck with VIN ramped from 0 to 1.5 V in 100 us and EN tied to VIN (tt, 1 mA, uic) shows RDY rising at VIN = 1.460 V, against 1.27 V for the typical detector, and on a ramp to 1.45 V RDY rises only once VIN has reached 1.450 V. This is a finding about the ready detector's spread under mismatch, not a failure of the bench, and it stays pending under vout_trimmed_min_mismatch.
 
