@@ -55,6 +55,12 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 .nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
 
+* core guesses for the trim points only, where EN is high
+.param mode_bit=1 load_dc={trim_iload}
+.if (trimming > 0.5)
+.include core_nodeset.inc
+.endif
+
 .include trim.inc
 
 * ---------------------------------------------------------------

@@ -53,6 +53,12 @@ Bload    vout 0           I={load_dc}*(1-exp(-max(v(vout),0)/0.05))
 .param vout_guess={trimming>0.5?1.2:0}
 .nodeset v(vout)={vout_guess} v(xdut.tap)={vout_guess/1.2} v(xdut.xcore.fb)={vout_guess/1.2}
 .include divider_nodeset.inc
+
+* core guesses for the trim points only, where EN is high
+.param mode_bit={trimming>0.5?1:mode}
+.if (trimming > 0.5)
+.include core_nodeset.inc
+.endif
 .include trim.inc
 
 * ---------------------------------------------------------------
