@@ -316,9 +316,9 @@ C {lab_pin.sym} 1420 1360 0 0 {name=lMP24_g lab=pm_filtered}
 C {lab_pin.sym} 1460 1330 0 1 {name=lMP24_s lab=VIN}
 C {lab_pin.sym} 1460 1390 0 1 {name=lMP24_d lab=IB_BST}
 C {lab_pin.sym} 1460 1360 0 1 {name=lMP24_b lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 1360 0 0 {name=MP25 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 1360 0 0 {name=MP25 l=4u w=28u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1600 1360 0 0 {name=lMP25_g lab=pm_filtered}
 C {lab_pin.sym} 1640 1330 0 1 {name=lMP25_s lab=VIN}
 C {lab_pin.sym} 1640 1390 0 1 {name=lMP25_d lab=IB_BST}
 C {lab_pin.sym} 1640 1360 0 1 {name=lMP25_b lab=VIN}
-T {IB_CG 1 uA in both modes, so CGS keeps its headroom; IB_BST as IB_OTA} 1080 1420 0 0 0.2 0.2 {}
+T {IB_CG 1 uA in both modes, so CGS keeps its headroom; IB_BST twice IB_OTA} 1080 1420 0 0 0.2 0.2 {}

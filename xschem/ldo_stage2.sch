@@ -160,10 +160,10 @@ C {sg13g2_pr/cap_cmim.sym} 340 860 0 0 {name=CC41 w=7u l=7u m=1 model=cap_cmim s
 C {lab_pin.sym} 340 830 0 0 {name=lCC41_t lab=ZC}
 C {lab_pin.sym} 340 890 0 0 {name=lCC41_b lab=PG}
 T {C_C 3 pF, 41 units of the C_B bank} 380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=50u b=0 m=1 body=VSS model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=48u b=0 m=1 body=VSS model=rppd spiceprefix=X}
 C {lab_pin.sym} 680 -130 0 0 {name=l15 lab=ZC}
 C {lab_pin.sym} 680 -70 0 0 {name=l16 lab=A}
-T {R_Z 13 kOhm, damps the C_F loop at 50 uA; more peaks the gate loop at 20 mA} 720 -60 0 0 0.2 0.2 {}
+T {R_Z 12.5 kOhm, damps the C_F loop at 50 uA; more peaks the gate loop at 20 mA} 720 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 1000 0 0 {name=CF1 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=lCF1_t lab=D}
 C {lab_pin.sym} 1020 1030 0 0 {name=lCF1_b lab=VOUT}
