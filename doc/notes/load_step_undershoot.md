@@ -37,6 +37,30 @@ Attempt 2 meets the row but takes the gate loop to within 1.6 dB of oscillation 
 
 C_F was raised from 2 to 3 pF with the OTA tail raised from 2 to 3 uA, so the crossover stays where it was while a larger share of the VOUT dip reaches node a through C_F and PG starts to move sooner (the change of the phase-margin note, stability: phase margin at 50 uA, fast_hot). The load_step bench on the schematic (`signoff sim signoff/ldo.toml load_step --samples 0`, 2026-12-23) then gives 181.6 mV at tt, 177.0 mV at slow_cold and 199.9 mV at fast_hot, so the row is met at every corner with almost no margin at fast_hot.
 
-## Later circuit
+## 5. Later circuit
 
-After the mode-change filter (R3 with its RDY bypass) and the injector shunt (RSH, CSH) were added, the clean-clone CI run of 2026-12-23 11:47 UTC reads 200.6 mV at fast_hot against the 200 mV limit (183.1 mV at tt, 183.2 mV at slow_cold). It read 199.6 mV before those changes. No attempt has been made on the later circuit, and the row is pending.
+### 5.1 Failure
+
+After the mode-change filter (R3 with its RDY bypass) and the injector shunt (RSH, CSH) were added, the clean-clone CI run of 2026-12-23 11:47 UTC reads 200.6 mV at fast_hot against the 200 mV limit (183.1 mV at tt, 183.2 mV at slow_cold). It read 199.6 mV before those changes. The load_step bench on the unchanged circuit (`signoff sim signoff/ldo.toml load_step --corner fast_hot --samples 0 -j 2`, 2026-12-23 13:23 UTC) gives the same 200.6 mV.
+
+### 5.2 Cause
+
+At fast_hot the minimum comes 62 ns into the edge. By then node d has fallen by 130 mV, node a has risen by only 60 mV and PG has fallen by 125 mV, so PG still moves at the rate that the second-stage sink and the partly closed M5 allow. The pole of node d (g_m of the mirror diode over C_F) sits near the crossover, and the mirror's current also sets how much of the C_F current reaches node a during the droop.
+
+Trial runs of the fast_hot load_step and stability decks, copied from the run folders and run by hand with ngspice, compared the levers before any attempt was made. Three fewer C_C units gave 195.5 mV and one more second-stage finger 196.3 mV, each with the 20 mA gate-loop peak about 0.4 dB higher. R_Z of 15 kOhm gave 182.9 mV with the peak 2.8 dB higher. A PMOS from d into the second-stage bias (a class-AB sink) lifted the peak above 0 dB even when sized at one eightieth of the mirror diode. Only a larger boost current raised pm_full as well, so it was the one tried in the attempts below.
+
+### 5.3 Attempts
+
+Each attempt was run with `signoff sim signoff/ldo.toml BENCH --corner CORNER --samples 0 -j 1` on 2026-12-23, with ldo_core extracted from its layout. The table gives the undershoot at tt, slow_cold and fast_hot and the rows that moved.
+
+| Attempt | Change | Undershoot tt / slow_cold / fast_hot (mV) | Side effect |
+|---|---|---|---|
+| 0 | none (boost units 2 uA over 80 kOhm, R_Z 13 kOhm) | 183.1 / 183.2 / 200.6 | pm_full 41.6 deg and gate_peak_full -0.69 dB at fast_hot, psr_2m5 -19.62 dB at tt (CI run of 11:47 UTC) |
+| 1 | boost units 4 uA over 40 kOhm (MP25 28 um, five boost resistors 12.5 um), R_Z 12.5 kOhm (48 um); runs of 13:55 to 14:15 UTC | 164.0 / 163.5 / 179.7 | pm_full 45.2 deg at fast_hot (met at every corner), gate_peak_full -1.46 / -4.22 / -1.06 dB, gate_peak_low -6.55 / -6.23 / -5.69 dB, iq_low 43.96 uA at tt against 45 uA, psr_100k still met, but psr_2m5 falls to -15.07 / -16.55 / -14.23 dB |
+| 2 | boost units 2.5 uA over 64 kOhm (MP25 16 um, resistors 20 um), R_Z 13 kOhm; runs of 14:40 to 14:50 UTC | 175.7 / 175.8 / 192.2 | pm_full 43.2 deg and gate_peak_full -0.62 dB at fast_hot, psr_2m5 -17.97 dB at tt |
+
+Attempt 1 was run with load_step, stability, psr and iq at all three corners, and DRC and LVS of ldo_core passed (`signoff run signoff/ldo_core.toml -j 1`). Apart from psr_2m5, every row of those benches held or improved, and pm_low fell by at most 3.7 deg (88.2 deg at slow_cold). Attempt 2 was run with load_step at all three corners, stability at fast_hot and psr at tt only.
+
+### 5.4 Status
+
+Both attempts meet the undershoot row at every corner, but both weaken the 2.5 MHz rejection, because the larger mirror current removes the null that code 6 of the C_B bank gave at 2.5 MHz (at tt and 1.6 V, -35.4 dB in a hand run of the psr deck on the unchanged circuit, -17.2 dB in the psr run of attempt 1 and -24.7 dB in that of attempt 2). psr_2m5 is a stretch row that already misses, and the function row depends on the same rejection, so neither attempt was kept and the circuit is the one of the CI run. The row stays pending with its figure of 200.6 mV at fast_hot. Attempt 1 would also close pm_full at fast_hot, so a fix of the 2.5 MHz rejection that tolerates a larger mirror current would allow it to be taken up again.
