@@ -34,3 +34,7 @@ The C_B trim at 1.8 V fell back to a transient operating point at code 3 in seve
 ## 3. Status
 
 No change was made to the circuit. psr_100k meets its limit at both supplies, with 1.2 dB to spare at 1.6 V.
+
+## 4. Larger mirror boost
+
+The mirror boost was doubled to meet the load-step undershoot (doc/notes/load_step_undershoot.md, section 5, attempt 1). The larger mirror current removes the null near 2.5 MHz that the higher C_B codes gave, and psr_2m5 fell from -19.62 / -19.06 / -18.03 dB to -15.07 / -16.55 / -14.23 dB at tt / slow_cold / fast_hot (runs of 2026-12-23, 13:55 to 14:15 UTC, ldo_core extracted). psr_dc rose by about 5 dB in the same runs. The trade was taken because undershoot and pm_full are locked rows and psr_2m5 is a stretch row that already missed; the function row, which carries the buck ripple, still holds with 10.41 mV at fast_hot.
