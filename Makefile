@@ -27,14 +27,19 @@ $(NETLIST)/ldo_core.spice: $(CORE_LEAVES:%=$(NETLIST)/%.spice) spice/ldo_core.sp
 
 layout: build/gds/ldo_core.gds
 
+# The kit's PCell library writes its preprocessed code to a fixed name in
+# the temporary folder, so builds running side by side (the planted
+# faults) each get their own folder.
 build/gds/ldo_core.gds: layout/ldo_core.py
-	$(KLAYOUT_ENV) klayout -zz -r layout/ldo_core.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r layout/ldo_core.py; \
+	    status=$$?; rm -rf "$$scratch"; exit $$status
 
 layout-png: doc/figures/ldo_core.png
 
 doc/figures/ldo_core.png: build/gds/ldo_core.gds layout/ldo_core_png.py
 	@mkdir -p doc/figures
-	$(KLAYOUT_ENV) klayout -zz -r layout/ldo_core_png.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r layout/ldo_core_png.py; \
+	    status=$$?; rm -rf "$$scratch"; exit $$status
 
 # committed, remade when the divider changes
 bench/divider_nodeset.inc: $(NETLIST)/ldo_divider.spice tools/divider_nodeset.py
