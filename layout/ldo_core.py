@@ -90,7 +90,7 @@ BLOCKS["bias"] = dict(
         ("MN19", "n", "pm MODE xm VSS", 0.6, 0.45, 1),
         ("MP30", "p", "pm pm VIN VIN", 4, 4, 1),
         ("MP31", "p", "pm EN VIN VIN", 0.6, 0.4, 1),
-        ("R3", "rhigh", "pm pm_filtered", 0.5, 750),
+        ("R3", "rhigh", "pm pm_filtered", 0.5, 1500),
         ("MP13", "p", "modeb MODE VIN VIN", 0.6, 0.4, 1),
         ("MN15", "n", "modeb MODE VSS VSS", 0.6, 0.45, 1),
         ("MN20", "n", "steer modeb xm VSS", 0.6, 0.45, 1),

@@ -209,7 +209,7 @@ C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
 T {MN22 and MN21 keep MN18 on pm until RDY in either mode. In low power pm alone charges the output gates too slowly, and RDY would release PG with no second-stage sink} -40 1190 0 0 0.2 0.2 {}
-T {R3 (2 MOhm) and the mirror gates make every output current follow a MODE edge over about 2 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1210 0 0 0.2 0.2 {}
+T {R3 (4 MOhm) and the mirror gates make every output current follow a MODE edge over about 4 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1210 0 0 0.2 0.2 {}
 T {MP32 and MN23 short R3 until RDY, so the output gates follow pm while MN18 pulls it down. At ss, -20 C and 1.45 V both sit near threshold with pm at 0.6 V, so they are 3 um wide. At 0.6 um the second-stage sink arrived 0.8 us after RDY} -40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1420 1100 0 0 {name=lMN21_g lab=RDY}
 C {lab_pin.sym} 1460 1070 0 1 {name=lMN21_d lab=VIN}
 C {lab_pin.sym} 1460 1130 0 1 {name=lMN21_s lab=steer}
 C {lab_pin.sym} 1460 1100 0 1 {name=lMN21_b lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1800 1100 0 0 {name=R3 w=0.5e-6 l=750e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1800 1100 0 0 {name=R3 w=0.5e-6 l=1500e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1070 0 0 {name=lR3_p lab=pm}
 C {lab_pin.sym} 1800 1130 0 0 {name=lR3_m lab=pm_filtered}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1100 0 0 {name=MP32 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

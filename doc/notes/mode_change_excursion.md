@@ -66,3 +66,13 @@ Every row that was met before is still met, and pm_full, gate_peak_full and gate
 
 The psr, dc, load_step, dropout and function benches were not run on attempts 2 and 3, and neither was the crossing run.
 
+
+## 5. Larger mirror boost
+
+With the mirror boost doubled for the load-step undershoot (doc/notes/load_step_undershoot.md, section 5, attempt 1) and the EN clamps of the disabled core, mode_excursion read 21.66 mV at fast_hot and 50 uA against 20 mV, and 12.47 mV at slow_cold (`signoff sim signoff/ldo.toml mode_change iq --corner CORNER --samples 0 -j 3`, 2026-12-23 15:22 UTC). The boost legs now carry more of the current that changes with MODE, so a given lag between the legs moves VOUT further.
+
+| Attempt | Change | tt (mV) | slow_cold (mV) | fast_hot (mV) | Side effect |
+|---|---|---|---|---|---|
+| 4 | R3 doubled in length (0.5 x 1500 um, about 4 MOhm), so the mirror gates follow a MODE edge over about 4 us | 13.82 | 10.78 | 16.42 | mode_rdy unchanged (0.998 to 0.999); ldo_core 3.8 um wider (303.3 x 674.8 um), DRC, LVS and faults pass |
+
+The runs were `signoff sim signoff/ldo.toml mode_change --corner CORNER --samples 0 -j 2` and `signoff run signoff/ldo_core.toml -j 4`, 2026-12-23 15:25 to 15:30 UTC. R3 is shorted until RDY, so the start-up is not slowed. Attempt 4 is kept; the figures of the other rows are those of the next clean-clone CI run.
