@@ -129,6 +129,12 @@ plates held quiet, is given below at 20 mA in full mode.
 
 .. image:: figures/rejection.png
 
+Above the loop's crossover the rejection rises to a peak of about +10 dB
+at 1.6 V and +13 dB at 2.0 V near 25 MHz, where the inner loop of the
+second stage and the pass gate peaks (rows gate_peak_full and
+gate_peak_low, section 10). Supply noise in that band reaches VOUT
+amplified and must be filtered ahead of VIN.
+
 The loop gain and phase are given below at 50 uA and 20 mA in full mode,
 and at 50 uA and 2 mA (the largest load) in low-power mode.
 
@@ -153,7 +159,10 @@ VOUT across a change from full to low-power mode at 10 us and back at
 ------------
 
 With EN low the regulator draws only leakage, the pass gate is held at
-VIN and VOUT is not driven. When EN rises, the bias core starts, and RDY
+VIN and VOUT is not driven. EN also clamps the high-impedance nodes of
+the disabled core (nodes a and d and the injector's mirror to VIN, the
+injector input CGS to VSS, and two nets of the bias core to VIN), so that
+every start begins from the same state. When EN rises, the bias core starts, and RDY
 is asserted once the core current flows and VIN exceeds the ready
 threshold (about 1.27 V at tt). RDY releases the pass-gate hold and the
 soft-start, which ramps FB from the divider tap with a time constant of
