@@ -73,3 +73,7 @@ The model and the regulators of attempt 4 read as follows, in dB at VIN 1.6 / 2.
 Attempt 4 is kept, and the row is met at the three corners and both VIN, worst 0.86 dB at tt, 1.6 V. No other row is judged by the model bench, and the circuit did not change.
 
 With attempt 4, node a of the model lies within 0.0003 of the schematic at all six points, and the PG equation leaves at most 0.16 uA per volt. What remains between the model and the schematic regulator is a current drawn from nodes a and d that the model does not have, about 3 uA per volt of VIN at each node, with a difference of 0.13 to 0.19 uA in phase and 0.12 to 0.17 uA in quadrature that loads node a more. It contains the supply current of the OTA's tail and boost sinks, whose bias IB_BST carries 0.10 + 0.08j per volt of VIN at fast_hot, 2.0 V, which attempt 3 carried before it was restored. When the linear solution of the model's equations is given these currents, it matches the schematic regulator within 0.03 dB at every point. The extracted regulator is 1.6 to 3.6 dB shallower than the schematic regulator. Its netlist carries 175 fF from node d to VSS and 55 fF from node a to VSS, against the 20 fF wire estimates of the block deck, and 39 fF from node d to VOUT. Added to that linear solution, these move it by at most 1.2 dB toward the extracted figure (slow_cold, 1.6 V), and by 0.5 dB away from it at fast_hot, 2.0 V, so the rest of the extraction's loss is not traced yet. The 85 fF from CGS to VSS, which takes a share of the bank current, and the couplings of VIN into nodes a and d are the next candidates. The model therefore meets the row because two omissions offset, the currents at nodes a and d and the extraction's loss. Adding the currents alone would raise the error to about 3.2 / 3.7 dB at slow_cold. The linear solutions of this section come from the model's equations solved outside sign-off, with the node transfers of copies of each run's block deck run with ngspice, on 2026-12-23.
+
+## 6. After the doubled mirror boost
+
+The clean-clone CI run of 2026-12-23 15:34 UTC, on the circuit with the mirror boost doubled (load-step undershoot) and the EN clamps of the disabled core, reads an error of 4.44 dB at fast_hot and 1.6 V (model -35.48 dB, extracted regulator -39.92 dB), 2.16 dB at fast_hot 2.0 V, 2.98 / 2.29 dB at tt and 0.79 / 0.42 dB at slow_cold. The model is now shallower than the transistors, where attempt 4 had left it within 0.55 dB. The boost sinks' supply current into nodes a and d, which the model leaves out (section 5), grows with the boost current; whether it accounts for the new error was not traced. The row has four recorded attempts and stays pending with this figure.
