@@ -121,10 +121,10 @@ The table below gives V_DS - V_DSsat in volts (magnitudes for the PMOS)
 of the injector's devices, the OTA tail and the boost sinks at VIN 1.45 V
 and the mode's largest load, full mode first and low-power mode second.
 The figures come from ``signoff run crossings/ldo_margins.toml -j 3``
-(2026-12-23, 06:41 UTC, leaf schematics), the second half of ``make
+(2026-12-23, 16:08 UTC, leaf schematics), the second half of ``make
 crossings``. Every device keeps a positive margin at every corner. The
-smallest are MSK in full mode at fast_hot and MCG in full mode at
-slow_cold, with about 30 mV.
+smallest are MSK in full mode at fast_hot (27 mV) and MCG in full mode
+at slow_cold (32 mV).
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,9 @@ slow_cold, with about 30 mV.
      - slow_cold
      - fast_hot
    * - OTA tail MT
-     - 0.153 / 0.231
-     - 0.118 / 0.184
-     - 0.189 / 0.284
+     - 0.152 / 0.230
+     - 0.117 / 0.183
+     - 0.187 / 0.284
    * - MB1
      - 0.577 / 0.490
      - 0.664 / 0.585
@@ -166,77 +166,60 @@ slow_cold, with about 30 mV.
      - 0.800 / 0.720
      - 0.636 / 0.511
    * - MX1A, MX1B
-     - 0.230 / 0.539
-     - 0.189 / 0.475
-     - 0.273 / 0.610
+     - 0.112 / 0.474
+     - 0.090 / 0.420
+     - 0.127 / 0.530
    * - MX2A, MX2B
-     - 0.219 / 0.532
-     - 0.183 / 0.470
-     - 0.256 / 0.600
+     - 0.182 / 0.515
+     - 0.151 / 0.455
+     - 0.211 / 0.579
 
 5. Failures
 -----------
 
 The run named in section 3 (``signoff run crossings/ldo_crossings.toml
--j 3``, started on 2026-12-23 at 06:07 UTC on the leaf schematics, the
-commands of ``make crossings`` at a lower core count) ends in SIGNOFF
-FAIL. The cases below fail or give no figure.
+-j 3``, started on 2026-12-23 at 15:34 UTC on the leaf schematics, the
+commands of ``make crossings`` at a lower core count, on the circuit with
+the EN clamps, the doubled mirror boost and the 4 MOhm mode-change
+filter) ends in SIGNOFF FAIL. The cases below fail. Each is listed in
+signoff/pending under the key ldo_crossings, so that a repeat of the run
+ends in SIGNOFF OPEN while they stay unmended.
 
-- pm_full misses at three crossings: 37.8 degrees at ss, -20 C, VIN
-  2.0 V with wcs passives and 20 mA, 42.3 degrees at ff, 85 C, VIN 2.0 V
-  with wcs passives and 20 mA, and 43.9 degrees at ff, 85 C, VIN 1.45 V
-  with bcs passives and 50 uA. The last is the 50 uA margin of design
-  review R13. The 20 mA cases come from the gate-loop peak of R15 with
-  the worst-case MIM capacitors, which the sign-off corners do not
-  combine with those supplies. They are listed in signoff/pending as
-  crossings_open.
-- ramp_overshoot misses in low-power mode at ss, -20 C, VIN 2.0 V with
-  44.6 % (wcs) and 11.0 % (bcs). This is the low-power loss of VOUT when
-  RDY releases the soft-start during a 10 us supply ramp, seen on the
-  extracted core at tt (signoff/pending, ramp_overshoot and
-  crossings_open).
-- At ff, 85 C, VIN 1.45 V and 2.0 V with wcs passives the startup bench
-  gives no figure: its trim's first operating point failed every stepping
-  and ngspice's transient operating point then stopped with "timestep too
-  small". startup_full, startup_low, overshoot_full and overshoot_low
-  therefore have no figure there (signoff/pending, crossings_open).
-- psr_2m5 misses its stretch limit at every crossing (-10.8 to
-  -16.1 dB) and psr_dc likewise (-48.8 to -55.2 dB).
-- Several runs of the dc, dropout, psr, stability, startup and fb_pole
-  benches reached an operating point only by the transient fallback.
-  The regulating benches check the result, and the item is listed in
-  signoff/pending as op_fallback.
+- pm_full misses at 20 mA with worst-case passives at VIN 2.0 V:
+  26.9 degrees at ss, -20 C and 32.5 degrees at ff, 85 C (48.7 degrees at
+  ss, -20 C, 5 mA). This is the gate-loop peak of design review R15 with
+  the worst-case MIM capacitors, which the sign-off corners do not combine
+  with that supply. The doubled mirror boost that met pm_full at the
+  sign-off corners lowered these two figures from 37.8 and 42.3 degrees in
+  the earlier crossing run.
+- overshoot_full (9.99 %) and overshoot_low (19.97 %) miss at ff, 85 C,
+  VIN 1.45 V with worst-case passives, where the start-up ends within
+  0.91 us. The soft-start does not hold VOUT there. The case was not
+  traced; the earlier crossing run gave no start-up figure at that point.
+- psr_2m5 misses its stretch limit at 9 of 12 points (-15.0 to
+  -21.3 dB) and psr_dc at 7 of 12 (-54.8 to -71.0 dB).
+- Three run logs reached an operating point only by ngspice's transient
+  fallback: the dc bench at ff, 85 C, VIN 1.45 V with bcs passives (margin
+  readout) and both fb_pole runs at ss, -20 C, VIN 2.0 V with bcs
+  passives. Their figures are in the tables, but they were taken from an
+  operating point that may not be settled.
 
-Every other row is met at every crossing. The saturation margins are all
-positive, the smallest being MSK with 27 mV and MCG with 32 mV in full
-mode (both at the sign-off corners, section 4), and the OTA tail with
-0.10 V at ss, -20 C, VIN 1.45 V with bcs passives. The tap tree costs no
-phase at ss, -20 C and VIN 2.0 V: the TAP pole is 1.61 MHz (wcs) and
-2.13 MHz (bcs) with the tree, against 2.52 and 3.48 MHz shorted, C_FF
-cancels it, and the margin at 1 mA stays above 100 degrees either way.
+Every other row is met at every crossing, ramp_overshoot included (at
+most 0.044 % against 44.6 % in the earlier run, since MN21 and MN22 keep
+the output mirrors at full current until RDY). The saturation margins are all positive, the
+smallest being MSK with 27 mV in full mode at fast_hot (section 4) and the
+OTA's degeneration node MX1A with 78 mV at ss, -20 C, VIN 1.45 V with bcs
+passives. The tap tree costs no phase at ss, -20 C and VIN 2.0 V: the TAP
+pole is 1.60 MHz (wcs) and 2.13 MHz (bcs) with the tree, against 2.48 and
+3.48 MHz shorted, and the margin at 1 mA stays above 97 degrees either
+way.
 
 6. Regeneration
 ---------------
 
 After a change of the circuit the run is repeated. The results section
 is generated from the run's table of values, and the failures section is
-then rewritten by hand::
+then rewritten from the run::
 
     make crossings
     tools/crossings_tables.py "make crossings, DATE" > doc/crossings_results.rst
-
-7. Changes after the crossing run
----------------------------------
-
-The circuit changed after the crossing run of 2026-12-23 06:07 UTC, and
-the crossings were not run again. The changes are the following:
-MN21 and MN22 in ldo_bias keep the output mirrors at full-mode current
-until RDY (ramp_overshoot in low-power mode), R3 with its RDY bypass
-MP32 and MN23 filters the output mirror gates (mode_excursion), RSH and
-CSH shunt the injector's input above 2 MHz (function at slow_cold), and
-the benches' starting guesses follow the supply, load and corner. A hand
-run of the bias_start deck at ss -20 C and 2.0 V with the first of these
-changes read 17.6 % for ramp_overshoot in low-power mode with wcs
-passives, still above its limit, and below 0.001 % with bcs passives.
-Every figure of sections 3 to 5 therefore belongs to the earlier
-circuit.
