@@ -129,7 +129,7 @@ plates held quiet, is given below at 20 mA in full mode.
 
 .. image:: figures/rejection.png
 
-Above the loop's crossover the rejection rises to a peak of about +10 dB
+Above the loop's crossover the rejection rises to a peak of about +11 dB
 at 1.6 V and +13 dB at 2.0 V near 25 MHz, where the inner loop of the
 second stage and the pass gate peaks (rows gate_peak_full and
 gate_peak_low, section 10). Supply noise in that band reaches VOUT
