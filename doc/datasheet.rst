@@ -199,8 +199,9 @@ with a dummy ring, with their bottom plates on VIN, VOUT or PG, so that
 the high-impedance nodes a, d and CGS carry top plates only. Every
 high-impedance track runs between VSS shields. DRC, LVS and the
 injection gain of the drawn core are judged by `signoff run
-signoff/ldo_core.toml`, whose figures are in section 4. The area is
-given in the README's results, from the same run.
+signoff/ldo_core.toml`, whose figures are in section 4. The core
+measures 303.3 um by 674.8 um (0.205 mm2, figure ldo_core.area_um2 of
+the clean-clone CI run of 2026-12-23 16:08 UTC).
 
 .. image:: figures/ldo_core.png
 

@@ -126,7 +126,9 @@ The first cut was reviewed again from its netlists, its sign-off logs and
 waveforms, and a few transient runs outside the benches. The findings are
 listed below in the same form. "Crossings" means the run of the shortest
 benches at the crossings of the specification's ranges, made outside CI
-by ``make crossings`` and recorded in doc/crossings.rst.
+by ``make crossings`` and recorded in doc/crossings.rst. The figures
+marked CI in this table are those of the clean-clone CI run of
+2026-12-23 16:08 UTC (doc/results.md).
 
 .. list-table::
    :header-rows: 1
@@ -146,15 +148,15 @@ by ``make crossings`` and recorded in doc/crossings.rst.
        the divider string (generated include) and the core's nets, with
        the pass gate's guess following the bench's supply, load and
        corner, and the dc bench solves each point of its edges from a
-       reset at that point (doc/notes, transient fallback). The
-       regulating benches quit unless VOUT is within 0.1 V of 1.2 V and
-       FB within 1 mV of the tap (bench/op_check.inc). The function and
-       startup benches still fall back once, at their first operating
-       point with EN low, because EN does not yet clamp the disabled
-       core's leakage-held nets; this stays open as op_fallback.
-     - every bench at every corner (CI); the check caught a transient
-       operating point at fast_hot, 20 mA, before the core's nets were
-       seeded
+       reset at that point (doc/notes, transient fallback). The guesses
+       were later fitted over 160 operating points and cover the bias
+       core's inner nets, and EN clamps the disabled core's
+       leakage-held nets (doc/notes, disabled core). The regulating
+       benches quit unless VOUT is within 0.1 V of 1.2 V and FB within
+       1 mV of the tap (bench/op_check.inc), and tools/op_fallback.sh in
+       make test fails on any run log with the fallback.
+     - every bench at every corner (CI); no run log of the
+       clean-clone CI run of 2026-12-23 16:08 UTC has the fallback
    * - R10
      - The injector's two-diode bias stack does not fit in 1.45 V at
        ss -20 C.
@@ -186,14 +188,20 @@ by ``make crossings`` and recorded in doc/crossings.rst.
      - The 50 uA margin falls to 39 deg at fast_hot.
      - blocker
      - C_F 3 pF with a 3 uA tail raises the C_F pole (43.3 deg on the
-       schematic, 41.7 deg extracted). Three attempts are recorded and
-       the row stays open.
-     - pm_full (CI)
+       schematic, 41.7 deg extracted), and the doubled mirror boost of
+       R14 raises the node-d pole. The row is met at every corner on the
+       extracted core (45.1 deg at fast_hot). At the crossings with
+       worst-case MIM capacitors and VIN 2.0 V, 20 mA reads 26.9 to
+       32.5 deg (open).
+     - pm_full (CI); crossings
    * - R14
      - Undershoot is set by the weak-inversion droop at light load.
      - major
-     - The same change as R13. The row is met at every corner on the
-       extracted core (199.6 mV at fast_hot).
+     - The same change as R13, then the mirror boost doubled (4 uA
+       units) with R_Z 12.5 kOhm, because the mode-change filter and the
+       injector shunt had moved it to 200.6 mV. The row is met at every
+       corner on the extracted core (180.1 mV at fast_hot); the 2.5 MHz
+       rejection lost its null (psr_2m5, stretch).
      - undershoot (CI)
    * - R15
      - The gate-loop peak near 25 MHz has no row.
@@ -213,7 +221,8 @@ by ``make crossings`` and recorded in doc/crossings.rst.
        and MN23 short it until RDY so that the start-up ramp is not
        slowed. The excursion fell from 21 to 25 mV to 6.8 to 9.3 mV
        extracted (mode_change bench, signoff sim runs of 2026-12-23,
-       09:41 UTC).
+       09:41 UTC). With the doubled mirror boost R3 was lengthened to
+       4 MOhm, and the excursion reads 10.8 to 16.4 mV.
      - mode_change bench, rows mode_excursion and mode_rdy (CI)
    * - R17
      - A 20 mA to 1 mA load release overshoots by about 110 mV with no

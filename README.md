@@ -73,7 +73,8 @@ The project needs the chip machine's tools: ngspice, xschem, KLayout, the
 ihp-sg13g2 kit under PDK_ROOT, and `signoff`, the project's sign-off
 command (`signoff help`). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which also lists the parts not built yet.
+signoff/pending, which also lists the misses of the crossing runs under
+the name ldo_crossings.
 
 Run the whole-circuit function bench at the typical corner:
 

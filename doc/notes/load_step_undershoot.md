@@ -63,4 +63,4 @@ Attempt 1 was run with load_step, stability, psr and iq at all three corners, an
 
 ### 5.4 Status
 
-Attempt 1 is kept. Both attempts meet the undershoot row at every corner, and both weaken the 2.5 MHz rejection, because the larger mirror current removes the null that code 6 of the C_B bank gave at 2.5 MHz (at tt and 1.6 V, -35.4 dB in a hand run of the psr deck on the unchanged circuit, -17.2 dB in the psr run of attempt 1 and -24.7 dB in that of attempt 2). psr_2m5 is a stretch row that already missed. The function row, which carries the buck ripple through the same rejection, still holds with attempt 1: 10.58 / 12.18 / 10.41 mV at tt / slow_cold / fast_hot against 20 mV, against 10.59 / 11.30 / 7.45 mV without it (`signoff sim signoff/ldo.toml function --corner CORNER --samples 0 -j 2`, 2026-12-23, 15:05 to 15:15 UTC, before the EN clamps were merged). Attempt 1 also closes pm_full at fast_hot. The loss of the 2.5 MHz null is recorded under psr_2m5 in doc/notes/psr_rejection_2m5_dc.md. The figures of the whole circuit with the EN clamps are those of the next clean-clone CI run.
+Attempt 1 is kept. Both attempts meet the undershoot row at every corner, and both weaken the 2.5 MHz rejection, because the larger mirror current removes the null that code 6 of the C_B bank gave at 2.5 MHz (at tt and 1.6 V, -35.4 dB in a hand run of the psr deck on the unchanged circuit, -17.2 dB in the psr run of attempt 1 and -24.7 dB in that of attempt 2). psr_2m5 is a stretch row that already missed. The function row, which carries the buck ripple through the same rejection, still holds with attempt 1: 10.58 / 12.18 / 10.41 mV at tt / slow_cold / fast_hot against 20 mV, against 10.59 / 11.30 / 7.45 mV without it (`signoff sim signoff/ldo.toml function --corner CORNER --samples 0 -j 2`, 2026-12-23, 15:05 to 15:15 UTC, before the EN clamps were merged). Attempt 1 also closes pm_full at fast_hot. The loss of the 2.5 MHz null is recorded under psr_2m5 in doc/notes/psr_rejection_2m5_dc.md. In the clean-clone CI run of 2026-12-23 16:08 UTC, with the EN clamps and the 4 MOhm mode-change filter as well, undershoot reads 164.3 / 163.8 / 180.1 mV, pm_full 58.66 / 70.56 / 45.12 deg, function 11.65 / 13.17 / 10.25 mV and psr_2m5 -12.81 / -16.18 / -12.36 dB at tt / slow_cold / fast_hot, and iq_low 44.2 uA at tt against 45 uA.

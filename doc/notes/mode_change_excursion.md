@@ -75,4 +75,4 @@ With the mirror boost doubled for the load-step undershoot (doc/notes/load_step_
 |---|---|---|---|---|---|
 | 4 | R3 doubled in length (0.5 x 1500 um, about 4 MOhm), so the mirror gates follow a MODE edge over about 4 us | 13.82 | 10.78 | 16.42 | mode_rdy unchanged (0.998 to 0.999); ldo_core 3.8 um wider (303.3 x 674.8 um), DRC, LVS and faults pass |
 
-The runs were `signoff sim signoff/ldo.toml mode_change --corner CORNER --samples 0 -j 2` and `signoff run signoff/ldo_core.toml -j 4`, 2026-12-23 15:25 to 15:30 UTC. R3 is shorted until RDY, so the start-up is not slowed. Attempt 4 is kept; the figures of the other rows are those of the next clean-clone CI run.
+The runs were `signoff sim signoff/ldo.toml mode_change --corner CORNER --samples 0 -j 2` and `signoff run signoff/ldo_core.toml -j 4`, 2026-12-23 15:25 to 15:30 UTC. R3 is shorted until RDY, so the start-up is not slowed. Attempt 4 is kept. In the clean-clone CI run of 2026-12-23 16:08 UTC, with the doubled mirror boost, the EN clamps and this filter together, mode_excursion reads 13.82 / 10.78 / 16.42 mV at tt / slow_cold / fast_hot, and startup_low at slow_cold rose to 18.13 us against 20 us (11.71 us in the EN-clamp runs, before the boost and the filter changed); which of the two changes lengthened it was not separated.
