@@ -30,16 +30,19 @@ layout: build/gds/ldo_core.gds
 # The kit's PCell library writes its preprocessed code to a fixed name in
 # the temporary folder, so builds running side by side (the planted
 # faults) each get their own folder.
+define klayout_run
+scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r $(1); \
+    status=$$?; rm -rf "$$scratch"; exit $$status
+endef
+
 build/gds/ldo_core.gds: layout/ldo_core.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r layout/ldo_core.py; \
-	    status=$$?; rm -rf "$$scratch"; exit $$status
+	$(call klayout_run,layout/ldo_core.py)
 
 layout-png: doc/figures/ldo_core.png
 
 doc/figures/ldo_core.png: build/gds/ldo_core.gds layout/ldo_core_png.py
 	@mkdir -p doc/figures
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT_ENV) klayout -zz -r layout/ldo_core_png.py; \
-	    status=$$?; rm -rf "$$scratch"; exit $$status
+	$(call klayout_run,layout/ldo_core_png.py)
 
 # committed, remade when the divider changes
 bench/divider_nodeset.inc: $(NETLIST)/ldo_divider.spice tools/divider_nodeset.py

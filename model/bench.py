@@ -194,13 +194,11 @@ def operating_point_lines(tag):
     tagged("gm2", device("xstage2", "p:xm5") + "[gm]")
     tagged("is2", device("xstage2", "n:xm6") + "[ids]")
     tagged("gm3", device("xota", "p:xm3") + "[gm]")
-    for group, devices in (("gds_a", [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A]
-                                     + [("xstage2", "p:xmpa")]),
-                           ("gds_d", [("xota", name) for name in OTA_D] + [("xstage2", "p:xmpd")]),
-                           ("gds_pg", [("xstage2", name) for name in STAGE_PG])):
-        tagged(group, " + ".join(device(path, name) + "[gds]" for path, name in devices))
     drains_a = [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A] + [("xstage2", "p:xmpa")]
     drains_d = [("xota", name) for name in OTA_D] + [("xstage2", "p:xmpd")]
+    for group, devices in (("gds_a", drains_a), ("gds_d", drains_d),
+                           ("gds_pg", [("xstage2", name) for name in STAGE_PG])):
+        tagged(group, " + ".join(device(path, name) + "[gds]" for path, name in devices))
     def gate(path, name):
         base = device(path, name)
         return f"{base}[cgg] + {base}[cgsol] + {base}[cgdol]"
