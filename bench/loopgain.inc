@@ -7,6 +7,11 @@
 * the current AC plot: loop_tv = -v(driving side)/v(loaded side) with the
 * series voltage injected, and loop_i2 = i(series source) with 1 A
 * injected into the loaded side.
+* With the variable loop_band set the loop is one that a capacitor blocks
+* at DC, such as the gate loop through C_F. Its gain may start below unity
+* and need never reach it. Such a loop is judged at its downward crossings
+* only, reads a margin of 180 degrees where it stays below unity, and has
+* no peak figure.
 
 * ---------------------------------------------------------------
 * Inputs
@@ -36,9 +41,12 @@ let loop_freq = real(frequency)
 unset units
 let loop_phase = 180/pi*cph(loop_t)
 
-if loop_db[0] lt 0
-  echo Error: loop gain is below unity at the lowest frequency
-  quit 1
+if $?loop_band
+else
+  if loop_db[0] lt 0
+    echo Error: loop gain is below unity at the lowest frequency
+    quit 1
+  end
 end
 if loop_db[loop_points - 1] gt 0
   echo Error: loop gain is above unity at the highest frequency
@@ -71,6 +79,11 @@ while loop_index lt loop_points
     let loop_p1 = loop_phase[loop_index]
     let loop_fc = loop_f0*(loop_f1/loop_f0)^loop_share
     let loop_pm = 180 + loop_p0 + loop_share*(loop_p1 - loop_p0)
+    * A band loop's phase unwraps from +90 deg at DC, so its margin is
+    * taken modulo one turn, from -180 to 180 deg.
+    if $?loop_band
+      let loop_pm = loop_pm - 360*floor((loop_pm + 180)/360)
+    end
     let loop_last_fc = loop_fc
     if loop_pm lt loop_margin
       let loop_margin = loop_pm
@@ -80,10 +93,21 @@ while loop_index lt loop_points
   let loop_index = loop_index + 1
 end
 
-if (loop_down lt 1) | (loop_margin gt 1e90)
-  echo Error: loop gain has no downward unity crossing
-  quit 1
-end
+let loop_highest = vecmax(loop_db)
+if $?loop_band
+  if loop_down lt 1
+    let loop_margin = 180
+  end
+  echo "unity_crossings = $&loop_crossings"
+  echo "crossover_hz = $&loop_crossover"
+  echo "pm_deg = $&loop_margin"
+  echo "highest_db = $&loop_highest"
+  unset loop_band
+else
+  if (loop_down lt 1) | (loop_margin gt 1e90)
+    echo Error: loop gain has no downward unity crossing
+    quit 1
+  end
 
 * ---------------------------------------------------------------
 * Peak above the crossover
@@ -91,39 +115,40 @@ end
 * The highest gain from three times the last downward crossing up, with
 * the start point interpolated. A clean single-pole roll-off reads about
 * -9.5 dB there, and a resonance of an inner loop reads higher.
-let loop_peak_from = 3*loop_last_fc
-let loop_peak = -1e99
-let loop_index = 1
-while loop_index lt loop_points
-  let loop_f0 = loop_freq[loop_index - 1]
-  let loop_f1 = loop_freq[loop_index]
-  let loop_before = loop_db[loop_index - 1]
-  let loop_after = loop_db[loop_index]
-  if (loop_f0 lt loop_peak_from) & (loop_f1 ge loop_peak_from)
-    let loop_share = ln(loop_peak_from/loop_f0)/ln(loop_f1/loop_f0)
-    let loop_level = loop_before + loop_share*(loop_after - loop_before)
-    if loop_level gt loop_peak
-      let loop_peak = loop_level
+  let loop_peak_from = 3*loop_last_fc
+  let loop_peak = -1e99
+  let loop_index = 1
+  while loop_index lt loop_points
+    let loop_f0 = loop_freq[loop_index - 1]
+    let loop_f1 = loop_freq[loop_index]
+    let loop_before = loop_db[loop_index - 1]
+    let loop_after = loop_db[loop_index]
+    if (loop_f0 lt loop_peak_from) & (loop_f1 ge loop_peak_from)
+      let loop_share = ln(loop_peak_from/loop_f0)/ln(loop_f1/loop_f0)
+      let loop_level = loop_before + loop_share*(loop_after - loop_before)
+      if loop_level gt loop_peak
+        let loop_peak = loop_level
+      end
     end
+    if (loop_f1 ge loop_peak_from) & (loop_after gt loop_peak)
+      let loop_peak = loop_after
+    end
+    let loop_index = loop_index + 1
   end
-  if (loop_f1 ge loop_peak_from) & (loop_after gt loop_peak)
-    let loop_peak = loop_after
+
+  if loop_peak lt -1e90
+    echo Error: loop gain has no point above three times the crossover
+    quit 1
   end
-  let loop_index = loop_index + 1
-end
 
-if loop_peak lt -1e90
-  echo Error: loop gain has no point above three times the crossover
-  quit 1
+  echo "unity_crossings = $&loop_crossings"
+  echo "crossover_hz = $&loop_crossover"
+  echo "pm_deg = $&loop_margin"
+  echo "peak_db = $&loop_peak"
 end
-
-echo "unity_crossings = $&loop_crossings"
-echo "crossover_hz = $&loop_crossover"
-echo "pm_deg = $&loop_margin"
-echo "peak_db = $&loop_peak"
 
 unlet loop_points loop_tv_points loop_i2_points loop_index loop_before loop_after
 unlet loop_share loop_f0 loop_f1 loop_p0 loop_p1 loop_fc loop_pm
-unlet loop_last_fc loop_peak_from loop_level
+unlet loop_last_fc loop_peak_from loop_level loop_highest
 
 .endc

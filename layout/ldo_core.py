@@ -160,7 +160,7 @@ BLOCKS["ota"] = dict(
           ["M3.1", "M4.1", "M4.2", "M3.2"]])
 BLOCKS["stage2"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "A": "A", "D": "D", "PG": "PG",
-           "VOUT": "VOUT", "RDY": "RDY", "IB_S2": "IB_S2", "EN": "EN"},
+           "VOUT": "VOUT_CF", "RDY": "RDY", "IB_S2": "IB_S2", "EN": "EN"},
     devices=[
         ("M5", "p", "PG A VIN VIN", 90, 1, 9),
         ("MSD", "n", "IB_S2 IB_S2 VSS VSS", 2, 2, 1),
@@ -170,7 +170,7 @@ BLOCKS["stage2"] = dict(
         ("MPA", "p", "A EN VIN VIN", 0.6, 0.4, 1),
         ("MPD", "p", "D EN VIN VIN", 0.6, 0.4, 1),
     ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 42)]
-      + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 41)],
+      + [("CF%d" % i, "cmim", "D VOUT_CF", 7) for i in range(1, 41)],
     rows=[])
 BLOCKS["injector"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "CGS": "CGS", "A": "A",
@@ -245,7 +245,7 @@ ORDER = ["bias", "softstart", "ota", "stage2", "injector", "cbank", "ARRAY"]
 # Nets that must run between VSS shields, in the order of their bus lines
 HIGH_Z = ["TAP", "FB", "D", "A", "stage2/ZC", "CGS", "injector/SHUNT", "cbank/S2", "cbank/S1", "cbank/S0"]
 PORTS = ["VIN", "VSS", "VIN_CB", "REF", "EN", "MODE", "TRIM_CB2",
-         "TRIM_CB1", "TRIM_CB0", "TAP", "VOUT", "PG"]
+         "TRIM_CB1", "TRIM_CB0", "TAP", "VOUT_CF", "PG"]
 
 # ---------------------------------------------------------------
 # Layers and primitives

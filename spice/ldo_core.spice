@@ -2,7 +2,7 @@
 * ldo_core.spice  error amplifier, injector, bank and bias
 * ---------------------------------------------------------------
 
-.subckt ldo_core VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG
+.subckt ldo_core VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT_CF PG
 
 * bias and start-up
 * NR and TAIL are brought up so that benches can probe them by the same
@@ -12,7 +12,7 @@ xss      VIN VSS TAP REF FB RDY                            ldo_softstart
 
 * regulation loop
 xota     VIN VSS REF FB A D IB_OTA IB_BST TAIL             ldo_ota
-xstage2  VIN VSS A D PG VOUT RDY IB_S2 EN                  ldo_stage2
+xstage2  VIN VSS A D PG VOUT_CF RDY IB_S2 EN               ldo_stage2
 
 * capacitor cancellation
 xinj     VIN VSS CGS A IB_INJ IB_CG EN                     ldo_injector
