@@ -59,6 +59,8 @@ $(NETLIST)/%.spice: xschem/%.sch
 
 unit-test: model-test
 	tests/run.sh
+	python3 tests/doc_paths.py
+	python3 tests/results_table_test.py
 
 # real-number model: the testbench, one rejection run, and the refusal
 # of parameter files that are absent, garbled, short of a name or with
@@ -101,7 +103,8 @@ signoff: netlist layout
 
 test: netlist unit-test signoff
 
-function: netlist
+# signoff sim draws no layout, and ldo.toml simulates the drawn core
+function: netlist layout
 	signoff sim signoff/ldo.toml function --corner tt
 
 clean:
@@ -116,11 +119,12 @@ crossings: netlist
 # datasheet curves, outside CI
 # plot-run simulates the curves at tt into PLOT_RUN, and plots reads that
 # run only, so the figures name the run they come from.
-PLOT_RUN ?= build/plots/run
+PLOT_RUN  ?= build/plots/run
+PLOT_JOBS ?= 8
 .PHONY: plot-run plots
 plot-run: netlist layout
 	signoff sim signoff/ldo.toml psr stability load_step startup mode_change \
-	    --corner tt --samples 0 --at curves=1 -j 8 --out $(PLOT_RUN) \
+	    --corner tt --samples 0 --at curves=1 -j $(PLOT_JOBS) --out $(PLOT_RUN) \
 	    || echo "plot-run: signoff sim exited non-zero, see the rows above; plots fails on any missing curve"
 
 build/venv/bin/python:

@@ -120,9 +120,9 @@ listed in section 10.
 5. Typical curves
 -----------------
 
-The curves below come from one `signoff sim` run at tt (`make plot-run`,
-run folder build/plots/run), drawn by tools/plots.py (`make plots`), with
-ldo_core extracted. Each figure names the run in its corner.
+The curves below come from one `signoff sim` run at tt (`make plot-run`),
+drawn by tools/plots.py (`make plots`), with ldo_core extracted. Each
+figure names the target and the date of its run in its corner.
 
 The rejection against frequency for each C_B code, and with the bank's
 plates held quiet, is given below at 20 mA in full mode.

@@ -4,34 +4,100 @@
 # ---------------------------------------------------------------
 import csv
 import json
+import math
 import pathlib
+import re
 import sys
+import textwrap
 import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-TARGET = ROOT / "doc/results.md"
+ROOT            = pathlib.Path(__file__).resolve().parent.parent
+TARGET          = ROOT / "doc/results.md"
 CHARACTERISTICS = ROOT / "doc/characteristics.rst"
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+README          = ROOT / "README.md"
+CORNERS         = ["tt", "slow_cold", "fast_hot"]
+VERDICTS        = {"PASS", "OPEN", "PARTIAL", "FAIL", "ERROR"}
+
+# configuration, run folder and netlist words of the datasheet
+CONFIGS = [("signoff/ldo.toml",      "ldo",      "core extracted, pass device and divider schematic"),
+           ("signoff/ldo_core.toml", "ldo_core", "core extracted")]
+
+# README region
+README_BEGIN = "<!-- results: begin, written by tools/results_table.py -->"
+README_END   = "<!-- results: end -->"
+MAIN_ROWS    = ["function", "vout_trimmed_min", "vout_trimmed_max", "dropout_error", "psr_100k",
+                "pm_full", "pm_low", "gate_peak_full", "gate_peak_low", "undershoot", "iq_full",
+                "iq_low", "startup_full", "startup_low", "model_psr", "injection_gain"]
+TABLE_HEADER = "| Row | Limit | tt | slow_cold | fast_hot | mismatch | model | Status |"
+
+
+class ReportError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------
+# Configuration and run
+# ---------------------------------------------------------------
+
+def config_parts(config):
+    path = ROOT / config
+    if not path.is_file():
+        raise ReportError("%s is missing" % config)
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    parts = []
+    for include in [included] if isinstance(included, str) else included:
+        parts += config_parts(include)
+    return parts + [data]
 
 
 def spec_rows(config):
-    data = tomllib.loads((ROOT / config).read_text())
-    rows = []
-    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += spec_rows(include)
-    return rows + data.get("spec", [])
+    return [row for data in config_parts(config) for row in data.get("spec", [])]
+
+
+def read_run(run):
+    report_path, values_path = run / "report.json", run / "spec/values.csv"
+    for path in (report_path, values_path):
+        if not path.is_file():
+            raise ReportError("%s is missing" % path)
+    try:
+        report = json.loads(report_path.read_text())
+        items = report["checks"]["spec"]["items"]
+        status = {item["name"]: item for item in items}
+        if report["verdict"] not in VERDICTS or not all(isinstance(item["status"], str) for item in items):
+            raise ValueError("no verdict or item status")
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError("%s is garbled: %s" % (report_path, error)) from None
+
+    values = []
+    with values_path.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or []):
+            raise ReportError("%s lacks the columns row, where, value and netlist" % values_path)
+        for line_number, line in enumerate(reader, 2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not line["row"] or not line["where"] or not math.isfinite(value):
+                raise ReportError("%s, line %d, is garbled" % (values_path, line_number))
+            values.append({"row": line["row"], "where": line["where"], "value": value,
+                           "netlist": line["netlist"]})
+    return report["verdict"], status, values
 
 
 def number(value):
     return "%.4g" % value
 
 
+def margin(value, row):
+    sides = [value - row["min"]] if "min" in row else []
+    sides += [row["max"] - value] if "max" in row else []
+    return min(sides) if sides else -abs(value)
+
+
 def worst(values, row):
-    if "max" in row:
-        return max(values)
-    if "min" in row:
-        return min(values)
-    return max(values, key=abs)
+    return min(values, key=lambda value: margin(value, row))
 
 
 def printed(run, bench, pattern, name):
@@ -64,19 +130,19 @@ def limit(row):
     return ", ".join(parts).strip() or "reported"
 
 
+# ---------------------------------------------------------------
+# Results tables and characteristics
+# ---------------------------------------------------------------
+
 def table(config, run):
-    report = json.loads((run / "report.json").read_text())
-    status = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    verdict, status, points = read_run(run)
     values = {}
-    for line in csv.DictReader((run / "spec/values.csv").open()):
-        corner = line["where"].split()[0]
-        group = "mismatch" if "sample" in line["where"] else corner
-        values.setdefault(line["row"], {}).setdefault(group, []).append(
-            (float(line["value"]), line["netlist"]))
-    lines = [
-        "| Row | Limit | tt | slow_cold | fast_hot | mismatch | model | Status |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+    for point in points:
+        corner = point["where"].split()[0]
+        group = "mismatch" if "sample" in point["where"] else corner
+        values.setdefault(point["row"], {}).setdefault(group, []).append(
+            (point["value"], point["netlist"]))
+    lines = [TABLE_HEADER, "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows(config):
         name = row["name"]
         cells = []
@@ -100,7 +166,7 @@ def table(config, run):
             state = item["status"]
         model = model_cell(run) if name == "psr_100k" and (run / "spec/model").is_dir() else ""
         lines.append("| %s | %s | %s | %s | %s |" % (name, limit(row), " | ".join(cells), model, state))
-    return report["verdict"], lines
+    return verdict, lines
 
 
 def code_table(run):
@@ -119,11 +185,10 @@ def code_table(run):
 
 
 def characteristics(config, run, source):
-    report = json.loads((run / "report.json").read_text())
-    status = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    _, status, points = read_run(run)
     values = {}
-    for line in csv.DictReader((run / "spec/values.csv").open()):
-        values.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    for point in points:
+        values.setdefault(point["row"], []).append((point["where"], point["value"]))
     lines = []
     for row in spec_rows(config):
         found = values.get(row["name"])
@@ -148,10 +213,7 @@ def characteristics(config, run, source):
     return lines
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py RUN_LABEL BUILD_DIR")
-    label, build = sys.argv[1], pathlib.Path(sys.argv[2])
+def results_text(label, build, configs):
     out = [
         "# Results",
         "",
@@ -160,10 +222,8 @@ def main():
         "These tables are written by tools/results_table.py from %s." % label,
         "",
     ]
-    for config, name in [("signoff/ldo.toml", "ldo"), ("signoff/ldo_core.toml", "ldo_core")]:
+    for config, name, _ in configs:
         run = build / name
-        if not (run / "report.json").is_file() or not (run / "spec/values.csv").is_file():
-            sys.exit("error: no report or values in %s" % run)
         verdict, lines = table(config, run)
         out += [
             "## %s, verdict %s" % (config, verdict),
@@ -181,8 +241,10 @@ def main():
                 "given below in dB, from the psr bench of the same run.",
                 "",
             ] + code_table(run) + [""]
-    TARGET.write_text("\n".join(out))
+    return "\n".join(out)
 
+
+def characteristics_text(label, build, configs):
     sheet = [
         ".. generated by tools/results_table.py",
         "",
@@ -202,10 +264,160 @@ def main():
         "     - Netlist",
         "     - Status",
     ]
-    sheet += characteristics("signoff/ldo.toml", build / "ldo",
-                             "core extracted, pass device and divider schematic")
-    sheet += characteristics("signoff/ldo_core.toml", build / "ldo_core", "core extracted")
-    CHARACTERISTICS.write_text("\n".join(sheet) + "\n")
+    for config, name, source in configs:
+        sheet += characteristics(config, build / name, source)
+    return "\n".join(sheet) + "\n"
 
 
-main()
+# ---------------------------------------------------------------
+# README table
+# ---------------------------------------------------------------
+# The README's rows are read back from doc/results.md as written above,
+# so that the README and the results can never name different runs.
+
+def parse_results(text):
+    found = re.search(r"^These tables are written by tools/results_table\.py from (.+)\.$", text, re.M)
+    if not found:
+        raise ReportError("the results name no run")
+    label, sections, current, inside = found.group(1), {}, None, False
+    for line in text.splitlines():
+        heading = re.match(r"^## (\S+), verdict (\S+)$", line)
+        if heading:
+            current = sections.setdefault(heading.group(1), {"verdict": heading.group(2), "rows": {}})
+            inside = False
+        elif current is not None and line == TABLE_HEADER:
+            inside = True
+        elif inside and not line.startswith("|"):
+            inside = False
+        elif inside and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8 or not cells[0]:
+                raise ReportError("the results line %r is garbled" % line)
+            current["rows"][cells[0]] = dict(zip(["limit"] + CORNERS + ["mismatch", "model", "status"],
+                                                 cells[1:]))
+    if not sections:
+        raise ReportError("the results hold no table")
+    return label, sections
+
+
+def cell_value(text, name, column):
+    if text == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError("row %s, column %s, holds %r and no number" % (name, column, text)) from None
+    if not math.isfinite(value):
+        raise ReportError("row %s, column %s, holds %r and no number" % (name, column, text))
+    return value
+
+
+def drawn_cells(config):
+    parts = config_parts(config)
+    cells = [name for data in parts for name in data.get("library", {}).get("cells", [])]
+    if any("layout" in data.get("library", {}) for data in parts):
+        return cells, []
+    drawn = [cell["name"] for data in parts for cell in data.get("cell", []) if "layout" in cell]
+    return drawn, [name for name in cells if name not in drawn]
+
+
+def netlist_words(config, row):
+    drawn, _ = drawn_cells(config)
+    words = " and ".join(drawn) + " extracted" if drawn else "schematic"
+    return "model, " + words if row.get("figure", "").startswith("model.") else words
+
+
+def readme_table(results, configs, rows=MAIN_ROWS):
+    label, sections = parse_results(results)
+    specs = {}
+    for config, _, _ in configs:
+        if config not in sections:
+            raise ReportError("the results hold no table of %s" % config)
+        for row in spec_rows(config):
+            specs.setdefault(row["name"], (config, row))
+
+    verdicts = " and ".join("%s for %s" % (sections[config]["verdict"], config) for config, _, _ in configs)
+    intro = "The main rows are given below from the run of doc/results.md, %s, whose verdicts " \
+            "were %s. The figure is the worst point of the row at its worst corner, and the " \
+            "worst sample is the worst of the row's mismatch samples at tt." % (label, verdicts)
+    lines = textwrap.wrap(intro, 72, break_on_hyphens=False) + [
+        "",
+        "| Row | Limit | Worst corner | Figure | Worst sample | Netlist | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name in rows:
+        if name not in specs:
+            raise ReportError("main row %s is in no configuration" % name)
+        config, row = specs[name]
+        found = sections[config]["rows"].get(name)
+        if found is None:
+            raise ReportError("main row %s is not in the results of %s" % (name, config))
+        unit = row.get("unit", "")
+
+        corners = [(corner, cell_value(found[corner], name, corner)) for corner in CORNERS]
+        corners = [(corner, value) for corner, value in corners if value is not None]
+        if corners:
+            corner, value = min(corners, key=lambda pair: margin(pair[1], row))
+            cells = [corner, ("%s %s" % (number(value), unit)).strip()]
+        else:
+            cells = ["not run", ""]
+
+        state = found["status"]
+        spread = sections[config]["rows"].get(name + "_mismatch")
+        sample = cell_value(spread["mismatch"] if spread else found["mismatch"], name, "mismatch")
+        cells.append(("%s %s" % (number(sample), unit)).strip() if sample is not None else "not sampled")
+        if spread and spread["status"] != state:
+            state += ", samples " + spread["status"]
+
+        lines.append("| " + " | ".join([name, limit(row)] + cells + [netlist_words(config, row), state]) + " |")
+
+    schematic = sorted({name for config, _, _ in configs for name in drawn_cells(config)[1]})
+    if schematic:
+        note = "Every cell that the Netlist column does not name as extracted (%s) is simulated " \
+               "from its schematic. A model row compares the real-number model with the " \
+               "regulator on the same netlists." % ", ".join(schematic)
+        lines += [""] + textwrap.wrap(note, 72, break_on_hyphens=False)
+    return lines
+
+
+def readme_text(text, lines):
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1 \
+            or text.index(README_BEGIN) > text.index(README_END):
+        raise ReportError("the README needs one line %s and one line %s after it" % (README_BEGIN, README_END))
+    head, rest = text.split(README_BEGIN)
+    tail = rest.split(README_END)[1]
+    return head + "\n".join([README_BEGIN, ""] + lines + ["", README_END]) + tail
+
+
+def documents(label, build, readme, configs=CONFIGS, rows=MAIN_ROWS):
+    results = results_text(label, build, configs)
+    sheet = characteristics_text(label, build, configs)
+    return results, sheet, readme_text(readme, readme_table(results, configs, rows))
+
+
+# ---------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------
+
+def main():
+    arguments = sys.argv[1:]
+    try:
+        if arguments == ["--readme"]:
+            if not TARGET.is_file():
+                raise ReportError("%s is missing" % TARGET.relative_to(ROOT))
+            README.write_text(readme_text(README.read_text(), readme_table(TARGET.read_text(), CONFIGS)))
+            return
+        if len(arguments) != 2:
+            sys.exit("usage: results_table.py RUN_LABEL BUILD_DIR, or results_table.py --readme")
+        results, sheet, readme = documents(arguments[0], pathlib.Path(arguments[1]), README.read_text())
+    except ReportError as error:
+        sys.exit("error: %s" % error)
+
+    # written only once every run has been read
+    TARGET.write_text(results)
+    CHARACTERISTICS.write_text(sheet)
+    README.write_text(readme)
+
+
+if __name__ == "__main__":
+    main()

@@ -33,7 +33,62 @@ described in doc/loop_note.rst, and the review findings with the runs
 that cover them in doc/design_review.rst. Design failures met on the way
 are kept in doc/notes/.
 
-## 2. Pins
+## 2. Results
+
+<!-- results: begin, written by tools/results_table.py -->
+
+The main rows are given below from the run of doc/results.md, the
+clean-clone CI run (.ci/run) of 2026-12-23 16:08 UTC, whose verdicts
+were OPEN for signoff/ldo.toml and PASS for signoff/ldo_core.toml. The
+figure is the worst point of the row at its worst corner, and the worst
+sample is the worst of the row's mismatch samples at tt.
+
+| Row | Limit | Worst corner | Figure | Worst sample | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function | at most 20 mV | slow_cold | 13.17 mV | not sampled | ldo_core extracted | met |
+| vout_trimmed_min | at least 1.18 V | fast_hot | 1.198 V | 1.188 V | ldo_core extracted | met |
+| vout_trimmed_max | at most 1.22 V | slow_cold | 1.203 V | 1.206 V | ldo_core extracted | met |
+| dropout_error | at most 1.5 % | fast_hot | 0.16 % | not sampled | ldo_core extracted | met |
+| psr_100k | at most -30 dB | slow_cold | -34.81 dB | -34.95 dB | ldo_core extracted | met |
+| pm_full | at least 45 deg | fast_hot | 45.12 deg | not sampled | ldo_core extracted | met |
+| pm_low | at least 45 deg | fast_hot | 72.85 deg | not sampled | ldo_core extracted | met |
+| gate_peak_full | at most -6 dB | fast_hot | -0.928 dB | not sampled | ldo_core extracted | open |
+| gate_peak_low | at most -6 dB | fast_hot | -5.641 dB | not sampled | ldo_core extracted | open |
+| undershoot | at most 200 mV | fast_hot | 180.1 mV | not sampled | ldo_core extracted | met |
+| iq_full | at most 180 uA | tt | 137.4 uA | not sampled | ldo_core extracted | met |
+| iq_low | at most 45 uA | tt | 44.2 uA | not sampled | ldo_core extracted | met |
+| startup_full | at most 20 us | slow_cold | 11.09 us | not sampled | ldo_core extracted | met |
+| startup_low | at most 20 us | slow_cold | 18.13 us | not sampled | ldo_core extracted | met |
+| model_psr | at most 3 dB | fast_hot | 4.443 dB | not sampled | model, ldo_core extracted | open |
+| injection_gain | at least 1500 nA/V, at most 2250 nA/V | slow_cold | 2074 nA/V | not sampled | ldo_core extracted | met |
+
+Every cell that the Netlist column does not name as extracted
+(ldo_divider, ldo_pass) is simulated from its schematic. A model row
+compares the real-number model with the regulator on the same netlists.
+
+<!-- results: end -->
+
+doc/results.md gives every row of signoff/ldo.toml and signoff/ldo_core.toml
+at each corner, the worst mismatch sample, the real-number model's
+rejection and the rejection of each C_B code. The pass device and the
+divider are simulated with estimated wire loads. tools/results_table.py
+writes doc/results.md from the sign-off runs of one CI run, together
+with the electrical characteristics of the datasheet (doc/datasheet.rst,
+section 4) and the table above, which it reads back from doc/results.md
+and places between the two marker lines of this file:
+
+    python3 tools/results_table.py "the clean-clone CI run (.ci/run) of DATE" build/signoff
+
+The table above alone is rewritten from the committed doc/results.md
+with `python3 tools/results_table.py --readme`. signoff/pending gives
+the reason for every row that misses, with the attempts recorded in
+doc/notes/.
+
+Device saturation margins are read from the leaf schematics by `make
+crossings` and recorded in doc/crossings.rst, because the extracted core
+renumbers its devices.
+
+## 3. Pins
 
 The IP has the following pins. Control inputs are static levels of 0 or
 VIN.
@@ -49,24 +104,6 @@ VIN.
 | TRIM_CB[2:0] | input | C_B code 0 to 7 |
 | TRIM_OUT[3:0] | input | output code 0 to 15, 5 mV a step, code 8 nominal |
 
-## 3. Results
-
-doc/results.md gives every row of signoff/ldo.toml and signoff/ldo_core.toml
-at each corner, the worst mismatch sample, the real-number model's
-rejection and the rejection of each C_B code. It is written by
-tools/results_table.py from the clean-clone CI run named in its first
-lines, in which ldo_core (bias, soft-start, OTA, second stage, injector
-and C_B bank) is simulated from the netlist extracted from its drawn
-layout, and the pass device and divider from their schematics with
-estimated wire loads. The same script writes the electrical
-characteristics of the datasheet (doc/datasheet.rst, section 4).
-signoff/pending gives the reason for every row that misses, with the
-attempts recorded in doc/notes/.
-
-Device saturation margins are read from the leaf schematics by `make
-crossings` and recorded in doc/crossings.rst, because the extracted core
-renumbers its devices.
-
 ## 4. Use
 
 The project needs the chip machine's tools: ngspice, xschem, KLayout, the
@@ -76,7 +113,9 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists the misses of the crossing runs under
 the name ldo_crossings.
 
-Run the whole-circuit function bench at the typical corner:
+Run the whole-circuit function bench at the typical corner. It builds
+the netlists and draws the core first, because signoff/ldo.toml
+simulates the core from its extracted layout:
 
     make function
 
@@ -98,11 +137,12 @@ the list. signoff/ldo_core.toml checks the
 core alone (DRC, LVS, and the injector's current per volt of VIN), and
 signoff/ldo.toml simulates the core from its extracted layout.
 
-Run the tests as CI does (netlists, the layout, the tests of the project's
-own measurements, then `signoff run` on signoff/ldo_core.toml and
-signoff/ldo.toml, and last tools/op_fallback.sh, which fails when a run
-log used ngspice's transient operating point and signoff/pending does
-not list it):
+Run the tests as CI does (netlists, the layout, the tests of the
+project's own measurements, of the README's results table and of the
+committed documents, which must name no absolute path of a machine,
+then `signoff run` on signoff/ldo_core.toml and signoff/ldo.toml, and
+last tools/op_fallback.sh, which fails when a run log used ngspice's
+transient operating point and signoff/pending does not list it):
 
     make test
 
@@ -124,13 +164,16 @@ model run:
     make model-records MODEL_RUN=build/signoff/ldo/spec/model
 
 The datasheet's curves are simulated at tt into a named run and then
-drawn from it; `make plots` installs matplotlib into build/venv with pip:
+drawn from it; `make plots` installs matplotlib into build/venv with pip.
+PLOT_RUN names the run folder (build/plots/run by default) and PLOT_JOBS
+the number of simulations run at once (8 by default):
 
     make plot-run plots
 
 The IP has no logic: its control pins are static levels, so there is no
 logic bench or flow.
 
-`.ci/run` installs what is missing, runs `make test` and prints
-signoff/pending. tools/loop_bode.py redraws the loop-gain figure of the
-loop note; it needs matplotlib, installed with pip.
+`.ci/run` installs what is missing, runs `make function` on its clean
+checkout, then `make test`, and prints signoff/pending.
+tools/loop_bode.py redraws the loop-gain figure of the loop note; it
+needs matplotlib, installed with pip.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-`signoff run signoff/ldo_core.toml -j 4` (2026-12-23) failed one of its planted faults with "the fault's build failed": KLayout stopped with FileNotFoundError on /tmp/via_stack_code_pre.py.
+`signoff run signoff/ldo_core.toml -j 4` (2026-12-23) failed one of its planted faults with "the fault's build failed": KLayout stopped with FileNotFoundError on via_stack_code_pre.py in the system's temporary folder.
 
 ## Cause
 

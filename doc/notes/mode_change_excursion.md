@@ -41,7 +41,7 @@ An RC of the same kind was tried before with a bypass of the resistor until RDY,
 
 ## 4. Status
 
-Attempt 3 is kept. Row mode_excursion is met at tt, slow_cold and fast_hot on the extracted core, and row mode_rdy stays met. `signoff run signoff/ldo_core.toml -j 2` on the drawn core passes DRC, LVS, its rows and its faults (2026-12-23 09:29 UTC). The first try of that run failed one fault build, because the kit's PCell library could not find a scratch file in /tmp, and the repeat passed unchanged.
+Attempt 3 is kept. Row mode_excursion is met at tt, slow_cold and fast_hot on the extracted core, and row mode_rdy stays met. `signoff run signoff/ldo_core.toml -j 2` on the drawn core passes DRC, LVS, its rows and its faults (2026-12-23 09:29 UTC). The first try of that run failed one fault build, because the kit's PCell library could not find a scratch file in the system's temporary folder, and the repeat passed unchanged.
 
 The figures of attempt 3 for every bench that was run are given below. They come from `signoff sim signoff/ldo.toml BENCH --corner CORNER --samples 0 -j 2` with ldo_core extracted, one bench and one corner at a time (2026-12-23, 09:29 to 10:05 UTC). The reference column gives the whole sign-off run of 05:44 UTC for the mode_change and stability rows, and the final table of bias_start: low-power overshoot during a fast VIN ramp, extracted core, section 3, for the other rows. The iq rows are judged at tt only.
 

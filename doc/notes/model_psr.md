@@ -36,7 +36,7 @@ The row stays open. On the present circuit the worst figure is 7.79 dB at tt, 2.
 
 ### 5.1 Failure
 
-With the mode-change filter and its bypass added to ldo_bias, the clean-clone CI run of 2026-12-23 11:47 UTC read an error of 0.88 / 2.22 dB at tt, 0.32 / 1.11 dB at slow_cold and 2.21 / 4.42 dB at fast_hot (VIN 1.6 / 2.0 V), with the model of attempt 2. The row missed only at fast_hot, 2.0 V, where the model gave -45.31 dB against -40.89 dB for the extracted regulator and -42.47 dB for the schematic regulator (run /tmp/wtC_runs/base_fast_hot, C_B code 4, output code 9).
+With the mode-change filter and its bypass added to ldo_bias, the clean-clone CI run of 2026-12-23 11:47 UTC read an error of 0.88 / 2.22 dB at tt, 0.32 / 1.11 dB at slow_cold and 2.21 / 4.42 dB at fast_hot (VIN 1.6 / 2.0 V), with the model of attempt 2. The row missed only at fast_hot, 2.0 V, where the model gave -45.31 dB against -40.89 dB for the extracted regulator and -42.47 dB for the schematic regulator (run base_fast_hot, made with the command of section 5.3, C_B code 4, output code 9).
 
 ### 5.2 Cause
 
@@ -54,7 +54,7 @@ PG and the injector current agree, but node a lags VIN by 0.051 in the schematic
 
 ### 5.3 Attempts
 
-Every run was `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 2 --out /tmp/wtC_runs/RUN` on 2026-12-23, on the circuit of the clean-clone CI run of 11:47 UTC. The figures are the row's error at VIN 1.6 / 2.0 V, read from the run log.
+Every run was `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 2 --out RUN`, each into a run folder of its own outside the project, on 2026-12-23, on the circuit of the clean-clone CI run of 11:47 UTC. The figures are the row's error at VIN 1.6 / 2.0 V, read from the run log.
 
 | Attempt | Change | tt (dB) | slow_cold (dB) | fast_hot (dB) | Side effect |
 |---|---|---|---|---|---|
