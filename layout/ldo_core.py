@@ -165,11 +165,11 @@ BLOCKS["stage2"] = dict(
         ("M5", "p", "PG A VIN VIN", 90, 1, 9),
         ("MSD", "n", "IB_S2 IB_S2 VSS VSS", 2, 2, 1),
         ("M6", "n", "PG IB_S2 VSS VSS", 90, 2, 9),
-        ("RZ", "rppd", "ZC A", 1, 48),
+        ("RZ", "rppd", "ZC A", 1, 92),
         ("MPU", "p", "PG RDY VIN VIN", 20, 0.4, 2),
         ("MPA", "p", "A EN VIN VIN", 0.6, 0.4, 1),
         ("MPD", "p", "D EN VIN VIN", 0.6, 0.4, 1),
-    ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 42)]
+    ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 48)]
       + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 41)],
     rows=[])
 BLOCKS["injector"] = dict(
@@ -234,9 +234,11 @@ BLOCKS["cbank"] = dict(
     rows=[])
 
 # The 7 um units of C_C, C_F and C_B form one array in this order, with a
-# ring of dummy units; every other MIM is drawn in its leaf's rows.
+# ring of dummy units; every other MIM is drawn in its leaf's rows. The
+# bank's units lie next to C_F, which they cancel. With C_C last, its 47
+# units would share a row with C_F and add a shielded track.
 ARRAY_UNIT = 7
-ARRAY = ["stage2.CC", "stage2.CF", "cbank.CU", "cbank.CB"]
+ARRAY = ["stage2.CC", "cbank.CU", "cbank.CB", "stage2.CF"]
 # Columns of rows: leaves from the bottom up; the bus lies between them.
 # Rows from the bottom up. The unit array and every row that holds a
 # high-impedance net stand in the right column, the other rows in the

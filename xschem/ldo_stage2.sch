@@ -159,11 +159,29 @@ C {lab_pin.sym} 700 800 0 0 {name=lCC40_b lab=PG}
 C {sg13g2_pr/cap_cmim.sym} 340 860 0 0 {name=CC41 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 340 830 0 0 {name=lCC41_t lab=ZC}
 C {lab_pin.sym} 340 890 0 0 {name=lCC41_b lab=PG}
-T {C_C 3 pF, 41 units of the C_B bank} 380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=48u b=0 m=1 body=VSS model=rppd spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 860 0 0 {name=CC42 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 380 830 0 0 {name=lCC42_t lab=ZC}
+C {lab_pin.sym} 380 890 0 0 {name=lCC42_b lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 420 860 0 0 {name=CC43 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 420 830 0 0 {name=lCC43_t lab=ZC}
+C {lab_pin.sym} 420 890 0 0 {name=lCC43_b lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 460 860 0 0 {name=CC44 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 460 830 0 0 {name=lCC44_t lab=ZC}
+C {lab_pin.sym} 460 890 0 0 {name=lCC44_b lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 500 860 0 0 {name=CC45 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 830 0 0 {name=lCC45_t lab=ZC}
+C {lab_pin.sym} 500 890 0 0 {name=lCC45_b lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 540 860 0 0 {name=CC46 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 540 830 0 0 {name=lCC46_t lab=ZC}
+C {lab_pin.sym} 540 890 0 0 {name=lCC46_b lab=PG}
+C {sg13g2_pr/cap_cmim.sym} 580 860 0 0 {name=CC47 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 580 830 0 0 {name=lCC47_t lab=ZC}
+C {lab_pin.sym} 580 890 0 0 {name=lCC47_b lab=PG}
+T {C_C 3.5 pF, 47 units of the C_B bank} 380 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 -100 0 0 {name=RZ w=1u l=92u b=0 m=1 body=VSS model=rppd spiceprefix=X}
 C {lab_pin.sym} 680 -130 0 0 {name=l15 lab=ZC}
 C {lab_pin.sym} 680 -70 0 0 {name=l16 lab=A}
-T {R_Z 12.5 kOhm, damps the C_F loop at 50 uA; more peaks the gate loop at 20 mA} 720 -60 0 0 0.2 0.2 {}
+T {R_Z 24 kOhm, sets the gate loop's zero with C_C; C_X holds it at 20 mA} 720 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 1000 0 0 {name=CF1 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=lCF1_t lab=D}
 C {lab_pin.sym} 1020 1030 0 0 {name=lCF1_b lab=VOUT}
