@@ -30,7 +30,7 @@ The blocks are shown below.
 
            REF --->(+)
                     ldo_ota --a--> ldo_stage2 --PG--> ldo_pass ---> VOUT --+--> 100 pF, load
-  TAP > ldo_softstart -FB->(-)  d   (C_C, R_Z                              |
+  TAP > ldo_softstart -FB->(-)  d   (C_C, R_Z          (C_X PG to VOUT)    |
    ^                          ^      PG to a)                              |
    |                          +---------------- C_F <----------------------+
    +--- ldo_divider <--------------------------------------------------------+
@@ -129,11 +129,11 @@ plates held quiet, is given below at 20 mA in full mode.
 
 .. image:: figures/rejection.png
 
-Above the loop's crossover the rejection rises to a peak of about +11 dB
-at 1.6 V and +13 dB at 2.0 V near 25 MHz, where the inner loop of the
-second stage and the pass gate peaks (rows gate_peak_full and
-gate_peak_low, section 10). Supply noise in that band reaches VOUT
-amplified and must be filtered ahead of VIN.
+Above the loop's crossover the supply gain rises to a peak of about
++5 dB between 15 and 20 MHz at 20 mA (row psr_peak, section 10). The pass
+gate is then held by its capacitances, and the part that returns to the
+second stage's input keeps it from following VIN exactly. Supply noise in
+that band reaches VOUT amplified and must be filtered ahead of VIN.
 
 The loop gain and phase are given below at 50 uA and 20 mA in full mode,
 and at 50 uA and 2 mA (the largest load) in low-power mode.

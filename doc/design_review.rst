@@ -259,3 +259,82 @@ marked CI in this table are those of the clean-clone CI run of
        moved from -39 to -48.7 dB at the worst point and stays short of
        its stretch row.
      - psr_dc (CI, stretch)
+
+3. Findings on the corner-complete circuit
+------------------------------------------
+
+The circuit that met every row but three at the sign-off corners was
+reviewed again, with the gate loop broken at C_F's plate, the pm rows at
+both ends of VIN, the ground current over the mismatch samples and a
+fresh clone of the repository. The findings are listed below in the same
+form. The gate-loop figures are those of ``signoff sim signoff/ldo.toml
+gate_loop`` on the extracted core (2026-12-23), and doc/loop_note.rst,
+section 6, gives the comparison of compensations behind R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R22
+     - The gate loop through C_F has 7.8 degrees of margin at 27 MHz
+       (tt, VIN 2.0 V, 20 mA), and |VOUT/VIN| peaks at +20.1 dB there.
+     - blocker
+     - C_X (8 pF) across the pass device closes a local loop that holds
+       the gate loop below the PG pole; R_Z grows to 24 kOhm and C_C to
+       47 units. The gate loop reads 50.5 degrees or more at tt and
+       53.1 degrees or more at slow_cold over every load and both modes.
+       The supply-gain peak stays near +5 dB, because C_C returns PG to
+       node a (doc/notes/loop_gate_loop.md); psr_peak stays open.
+     - gate_loop bench, rows gate_loop_pm, gate_loop_pm_low, psr_peak and
+       psr_peak_low (CI); gate_peak rows (CI)
+   * - R23
+     - The pm rows ran at each corner's own VIN only; at ss -20 C,
+       VIN 2.0 V, 20 mA the margin was 29.6 degrees.
+     - blocker
+     - The locked rows run at VIN 1.45 and 2.0 V at every corner, and the
+       R22 change removes the third crossing.
+     - stability bench, pm_full and pm_low (CI)
+   * - R24
+     - Low-power ground current above 45 uA in 3 of 10 mismatch samples.
+     - major
+     - See doc/notes and the mismatch rows.
+     - iq bench, rows iq_full_mismatch and iq_low_mismatch (CI, 10
+       samples at tt)
+   * - R25
+     - The output moves between the modes by sigma 6 mV after a
+       full-mode trim.
+     - major
+     - See doc/notes and the mismatch row.
+     - iq bench, row mode_offset_sigma (CI, 10 samples at tt)
+   * - R26
+     - ``make function`` failed on a fresh clone, because the simulating
+       targets did not depend on the layout they simulate.
+     - major
+     - ``make function`` draws the core first, and .ci/run runs it on its
+       clean checkout before the test command.
+     - .ci/run (CI)
+   * - R27
+     - Committed documents and figures named absolute paths of one
+       machine's runs.
+     - minor
+     - Runs are named by date and command; a unit test fails on an
+       absolute path in the committed documents.
+     - tests/doc_paths.py in ``make unit-test`` (CI)
+   * - R28
+     - The README no longer opened with its table of results.
+     - minor
+     - The README opens with the IP, its block diagram and a table of the
+       main rows, written by the generator of doc/results.md.
+     - tests/results_table_test.py in ``make unit-test`` (CI)
+   * - R29
+     - The core is 0.205 mm2, seven times its area budget, mostly empty.
+     - major
+     - Not fixed here. The compensation change keeps the core within its
+       outline (303.3 by 672.0 um); dense placement belongs to the
+       drawing of the whole regulator, which covers this finding.
+     - open; the next drawing step

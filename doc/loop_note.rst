@@ -152,13 +152,172 @@ gives the margins of the present circuit with the run that made them.
 * The injector's common gate is biased by one replica diode on rhigh, so
   that it keeps its headroom at VIN 1.45 V and ss -20 C.
 
-6. Open items
+6. Gate loop
+------------
+
+The loop VOUT, C_F, d, mirror, a, second stage, PG, pass device, VOUT
+stays closed when the regulation loop is broken at the tap, so the
+gate_loop bench breaks it at C_F's own VOUT plate (core pin VOUT_CF) with
+the same double injection as the stability bench, on the extracted core.
+Below the d pole node d passes s C_F VOUT into the mirror, and above it
+the loop's gain is about g_m3 (R_Z + 1/(s C_C)) g_m,pass/(s C_L). The
+R_Z zero gives it a single slope, but with C_C and R_Z alone it crossed
+unity near 27 MHz, past the PG pole and close to the node-a pole.
+
+The poles and zeros of both loops are given below at VIN 2.0 V and
+20 mA in full mode, before and after the change, from the extracted core.
+Each comes from tools/gate_poles.py on the 20 mA point of the gate_loop
+bench (``signoff sim signoff/ldo.toml gate_loop``, 2026-12-23), which
+reads the extracted devices' operating point: the d pole is
+(g_m3 + g_ds)/(2 pi (C_F + C_d)), the R_Z zero is read from the phase of
+the C_C branch, the PG pole is g_m5/(2 pi C_PG) without C_X, and the
+node-a pole is 1/(2 pi R_Z C_a). The crossover and margin are those of
+the gate_loop bench itself. The run before the change at ss -20 C
+reached some of its trim points only by ngspice's transient fallback;
+its gate-loop figures come from a converged final operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (MHz)
+     - Before, tt
+     - Before, ss -20 C
+     - After, tt
+     - After, ss -20 C
+   * - d pole
+     - 2.89
+     - 2.47
+     - 2.89
+     - 2.47
+   * - R_Z zero
+     - 4.06
+     - 3.39
+     - 1.80
+     - 1.51
+   * - PG pole, without C_X
+     - 10.3
+     - 9.69
+     - 10.3
+     - 9.67
+   * - node-a pole
+     - 32.6
+     - 30.6
+     - 16.6
+     - 15.6
+   * - output pole, g_m,pass/(2 pi C_L)
+     - 195
+     - 204
+     - 195
+     - 204
+   * - crossover of the C_X loop
+     - none
+     - none
+     - 85.2
+     - 95.0
+   * - gate-loop crossover
+     - 27.0
+     - 26.9
+     - 11.9
+     - 10.6
+   * - gate-loop margin (deg)
+     - 7.8
+     - 6.0
+     - 63.6
+     - 66.3
+   * - highest abs(VOUT/VIN) (dB)
+     - +20.1
+     - +23.4
+     - +5.1
+     - +5.0
+   * - frequency of that peak
+     - 27.5
+     - 27.5
+     - 17.4
+     - 15.8
+
+The regulation loop keeps its crossover near 1.6 MHz (β g_m1/(2 pi C_F),
+unchanged), so the rejection at 100 kHz keeps its loop share.
+
+6.1 Compensations compared
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Five changes were compared by the gate-loop, loop-gain and supply-gain
+sweeps at tt and at ss -20 C, VIN 2.0 V, 20 mA, and by the rejection at
+100 kHz at slow_cold, VIN 1.6 V. They were run on the leaf schematics
+with ideal capacitors standing in for MIM units and the codes fixed at
+C_B 4 and output 8 (rejection with the trim), in scratch copies of the
+netlist outside the repository. The table below gives the figures
+(gate-loop margin, highest regulation-loop gain above the crossover,
+highest |VOUT/VIN| from 10 Hz to 100 MHz, rejection at 100 kHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compensation
+     - Gate loop, tt / ss (deg)
+     - Loop-gain peak, tt / ss (dB)
+     - Supply-gain peak, tt / ss (dB)
+     - psr_100k, slow_cold (dB)
+   * - Before (C_C 41 units, R_Z 48 um)
+     - 8.2 / 6.7
+     - crosses 0 dB three times
+     - +19.6 / +21.7
+     - -35.8
+   * - A: R_Z halved, tail 2.25 times
+     - 28.0 / 31.4
+     - -6.7 / -7.5
+     - +8.5 / +8.3
+     - -35.0
+   * - B: common-gate buffer for C_C
+     - -57.7 / -57.9
+     - -6.0 / -6.1
+     - not read, unstable
+     - not run, unstable
+   * - C: C_X 3 pF
+     - 60.1 / 62.2
+     - -7.0 / -7.1
+     - +5.1 / +5.3
+     - -35.6
+   * - D: C_X 8 pF, R_Z 92 um, C_C 47 units (kept)
+     - 64.5 / 64.8
+     - -7.9 / -7.8
+     - +5.4 / +5.5
+     - -35.6
+   * - E: C_X 6 pF, R_Z 72 um, C_C doubled
+     - 71.8 / 71.6
+     - -8.1 / -8.0
+     - +4.8 / +5.0
+     - not run
+
+The faster mirror and the stronger second stage were not tried again,
+because they raise this loop's gain. Halving R_Z damps the loop only
+while the zero stays near the d pole, and it lowers the regulation
+crossover. A common-gate buffer for C_C, with its source following VIN,
+removes the zero that the gate loop rests on, so that loop has no margin
+at all, although the stability bench still reads 104 degrees because it
+does not break it. A Miller capacitor C_X from VOUT to PG closes a local
+loop around the pass device, whose crossover (C_X/(C_X + C_PG)) g_m,pass
+/(2 pi C_L) lies near 90 MHz at 20 mA; inside it the pass stage behaves
+as an integrator on C_X, and the gate loop crosses unity near 11 MHz,
+below the PG pole, with about 65 degrees. C_X alone costs margin at light
+load, where g_m,pass is small and the Miller effect of C_X slows PG, so
+R_Z grows to 24 kOhm and C_C to 47 units, which restores the 50 uA
+margins in both modes. Doubling C_C as well gave the best margins but
+would make the core larger. The change kept is C_X = 8 pF in ldo_pass
+with R_Z = 24 kOhm and C_C = 3.5 pF, because it meets every margin with
+no new device in the core and no change to β g_m1/C_F, and it gives the
+same rejection at 100 kHz as before (R33 of the design review).
+
+The supply-gain peak stays near +5 dB at 15 to 20 MHz. Above the
+regulation crossover the pass gate is held by its capacitances, and the
+part of them that returns to node a (C_C) keeps v(PG) from following VIN
+exactly, which sets |VOUT/VIN| near (C_vout + C_gnd)/C_vout. The three
+attempts on it are in doc/notes/loop_gate_loop.md, and psr_peak stays
+open.
+
+7. Open items
 -------------
 
-The margin at fast_hot and 50 uA and the gate-loop peak rows are judged
-by sign-off and listed in the pending file where they miss. The margin of
-the gate loop itself (the loop broken at the pass gate with the tap and
-C_F paths closed) is not reported as a figure, because the open-loop
-circuit at that break has a right-half-plane pole near 30 Hz and the Bode
-margin there is not meaningful. The ring rows and the gate-loop peak rows
-stand in for it.
+The supply-gain peak rows psr_peak and psr_peak_low are listed in the
+pending file with their figures. The ring rows and the gate-loop peak
+rows are still run at every corner as a second view of the same loop.

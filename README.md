@@ -14,8 +14,8 @@ amplifier's output node.
 ```
            REF ──►(+)
                    ldo_ota ──a──► ldo_stage2 ──PG──► ldo_pass ──► VOUT ─┬─► 100 pF, load
- TAP ► ldo_softstart ─FB─►(-)  d   (C_C, R_Z          (6 mm)            │
-  ▲                          ▲      PG to a)                            │
+ TAP ► ldo_softstart ─FB─►(-)  d   (C_C, R_Z          (6 mm, C_X         │
+  ▲                          ▲      PG to a)           PG to VOUT)      │
   │                          └───────────── C_F ◄───────────────────────┤
   └── ldo_divider ◄─────────────────────────────────────────────────────┘
       TRIM_OUT[3:0]
