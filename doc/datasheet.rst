@@ -135,8 +135,9 @@ gate is then held by its capacitances, and the part that returns to the
 second stage's input keeps it from following VIN exactly. Supply noise in
 that band reaches VOUT amplified and must be filtered ahead of VIN.
 
-The loop gain and phase are given below at 50 uA and 20 mA in full mode,
-and at 50 uA and 2 mA (the largest load) in low-power mode.
+The loop gain and phase are given below at VIN 2.0 V, where the margins
+are least, at 50 uA and 20 mA in full mode and at 50 uA and 2 mA (the
+largest load) in low-power mode.
 
 .. image:: figures/loop_gain.png
 

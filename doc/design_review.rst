@@ -263,11 +263,11 @@ marked CI in this table are those of the clean-clone CI run of
 3. Findings on the corner-complete circuit
 ------------------------------------------
 
-The circuit that met every row but three at the sign-off corners was
-reviewed again, with the gate loop broken at C_F's plate, the pm rows at
-both ends of VIN, the ground current over the mismatch samples and a
-fresh clone of the repository. The findings are listed below in the same
-form. The gate-loop figures are those of ``signoff sim signoff/ldo.toml
+The third design review found the faults below on the circuit that met
+every row but three at the sign-off corners, each by a run: the gate
+loop broken at C_F's plate, the pm rows at both ends of VIN, the ground
+current over the mismatch samples and a fresh clone of the repository.
+They are listed in the same form. The gate-loop figures are those of ``signoff sim signoff/ldo.toml
 gate_loop`` on the extracted core (2026-12-23), and doc/loop_note.rst,
 section 6, gives the comparison of compensations behind R22.
 
@@ -286,8 +286,10 @@ section 6, gives the comparison of compensations behind R22.
      - blocker
      - C_X (8 pF) across the pass device closes a local loop that holds
        the gate loop below the PG pole; R_Z grows to 24 kOhm and C_C to
-       47 units. The gate loop reads 50.5 degrees or more at tt and
-       53.1 degrees or more at slow_cold over every load and both modes.
+       47 units. The gate loop reads at least 50.5 degrees at tt, 53.1
+       at slow_cold and 49.0 at fast_hot, over every load, both modes and
+       both ends of VIN (``signoff sim signoff/ldo.toml gate_loop``,
+       extracted core, 2026-12-23).
        The supply-gain peak stays near +5 dB, because C_C returns PG to
        node a (doc/notes/loop_gate_loop.md); psr_peak stays open.
      - gate_loop bench, rows gate_loop_pm, gate_loop_pm_low, psr_peak and
@@ -297,7 +299,10 @@ section 6, gives the comparison of compensations behind R22.
        VIN 2.0 V, 20 mA the margin was 29.6 degrees.
      - blocker
      - The locked rows run at VIN 1.45 and 2.0 V at every corner, and the
-       R22 change removes the third crossing.
+       R22 change removes the third crossing. pm_full reads at least 66.7
+       degrees at slow_cold, 58.2 at tt and 47.4 at fast_hot (50 uA,
+       2.0 V), from ``signoff sim signoff/ldo.toml stability`` on the
+       extracted core (2026-12-23 and 2026-12-24).
      - stability bench, pm_full and pm_low (CI)
    * - R24
      - Low-power ground current above 45 uA in 3 of 10 mismatch samples.

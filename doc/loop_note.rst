@@ -305,8 +305,42 @@ R_Z grows to 24 kOhm and C_C to 47 units, which restores the 50 uA
 margins in both modes. Doubling C_C as well gave the best margins but
 would make the core larger. The change kept is C_X = 8 pF in ldo_pass
 with R_Z = 24 kOhm and C_C = 3.5 pF, because it meets every margin with
-no new device in the core and no change to β g_m1/C_F, and it gives the
-same rejection at 100 kHz as before (R33 of the design review).
+no new device in the core and no change to β g_m1/C_F.
+
+The rejection at 100 kHz was run again on the extracted core with the
+trim (``signoff sim signoff/ldo.toml psr --corner CORNER -j 3``,
+2026-12-24, VIN 1.6 V, 20 mA). The table below sets it against the
+clean-clone CI run of 2026-12-23 16:08 UTC, before C_X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before C_X (dB)
+     - With C_X (dB)
+   * - psr_100k, tt
+     - -36.51
+     - -36.82
+   * - psr_100k, slow_cold
+     - -34.81
+     - -34.04
+   * - psr_100k, fast_hot
+     - -39.57
+     - -38.87
+   * - psr_100k, worst of 10 samples at tt
+     - -34.95
+     - -32.43
+   * - psr_2m5, slow_cold (stretch row)
+     - -16.18
+     - -12.01
+
+The nominal corners keep their rejection within 0.8 dB, but the worst
+mismatch sample loses 2.5 dB and falls below the -34 dB that the design
+review, R33, asks to keep (row psr_100k_mismatch_margin, open). In that
+sample no C_B code reaches -34 dB, so the residual is not the bank's
+step. At 2.5 MHz, above the regulation crossover, C_X holds PG partly to
+VOUT instead of VIN, so the stretch row psr_2m5 loses 1.3 dB at tt
+(-12.81 to -11.48 dB) and 4.2 dB at slow_cold.
 
 The supply-gain peak stays near +5 dB at 15 to 20 MHz. Above the
 regulation crossover the pass gate is held by its capacitances, and the

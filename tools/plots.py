@@ -62,7 +62,7 @@ def loop_gain(run, label):
               ("0", "5e-05", "low power, 50 uA"), ("0", "0.002", "low power, 2 mA")]
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for mode, load, text in points:
-        where = folder(run, "stability", "iload_%s" % load, "mode_%s" % mode)
+        where = folder(run, "stability", "iload_%s" % load, "mode_%s" % mode, "vdd_2.0")
         freq, db, _, degrees = columns(where / "loopgain.txt")
         gain.semilogx(freq, db, linewidth=1, label=text)
         phase.semilogx(freq, degrees, linewidth=1)
