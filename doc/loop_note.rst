@@ -334,11 +334,13 @@ clean-clone CI run of 2026-12-23 16:08 UTC, before C_X.
      - -16.18
      - -12.01
 
-The nominal corners keep their rejection within 0.8 dB, but the worst
-mismatch sample loses 2.5 dB and falls below the -34 dB that the design
-review, R33, asks to keep (row psr_100k_mismatch_margin, open). In that
-sample no C_B code reaches -34 dB, so the residual is not the bank's
-step. At 2.5 MHz, above the regulation crossover, C_X holds PG partly to
+The nominal corners keep their rejection within 0.8 dB. The worst
+mismatch sample reads 2.5 dB less than in the CI run before C_X and
+falls below the -34 dB that the design review, R33, asks to keep (row
+psr_100k_mismatch_margin, open). Its deck run without C_X moves by 0.3 dB
+only. In that sample a residual in quadrature with the bank's current
+sets a floor of -34 dB at fast_hot that no C_B code cancels
+(doc/notes/psr_mismatch_floor.md). At 2.5 MHz, above the regulation crossover, C_X holds PG partly to
 VOUT instead of VIN, so the stretch row psr_2m5 loses 1.3 dB at tt
 (-12.81 to -11.48 dB) and 4.2 dB at slow_cold.
 
