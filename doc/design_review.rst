@@ -191,8 +191,9 @@ marked CI in this table are those of the clean-clone CI run of
        schematic, 41.7 deg extracted), and the doubled mirror boost of
        R14 raises the node-d pole. The row is met at every corner on the
        extracted core (45.1 deg at fast_hot). At the crossings with
-       worst-case MIM capacitors and VIN 2.0 V, 20 mA reads 26.9 to
-       32.5 deg (open).
+       worst-case MIM capacitors and VIN 2.0 V, 20 mA read 26.9 to
+       32.5 deg, and reads 95.0 to 95.7 deg since the R22 change
+       (crossing run of 2026-12-24 00:04 UTC).
      - pm_full (CI); crossings
    * - R14
      - Undershoot is set by the weak-inversion droop at light load.

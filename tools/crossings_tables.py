@@ -33,6 +33,7 @@ BENCHES = {
     "dropout":    "dropout (ldo_pass)",
     "dc":         "output accuracy (ldo_divider)",
     "fb_pole":    "FB pole with the tap tree (ldo_divider)",
+    "gate_loop":  "gate loop (ldo_ota, ldo_stage2, ldo_pass)",
 }
 
 
