@@ -179,7 +179,7 @@ regulator. The largest load in low-power mode is 2 mA.
 The trim is made once, at test, at 27 C and VIN 1.8 V, in full mode.
 
 1. With a 20 mA load, apply a small sine at 100 kHz on VIN and measure
-   |VOUT/VIN| for each C_B code 0 to 7. Keep the code with the lowest
+   \|VOUT/VIN\| for each C_B code 0 to 7. Keep the code with the lowest
    rejection.
 2. With that C_B code and a 1 mA load, measure VOUT for each output code
    0 to 15, and keep the code nearest 1.200 V.

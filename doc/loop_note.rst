@@ -119,7 +119,7 @@ Node d follows VIN through the mirror diode while VOUT is quiet, so C_F
 draws s C_F VIN from d, and the mirror delivers it into node a. The loop
 gain at 100 kHz (24 dB) then limits the rejection to about -23 dB. The
 pass gate already follows VIN through node a and the second stage
-(|v(PG)/v(VIN)| = 1.01 at 100 kHz), so current injected at PG has
+(\|v(PG)/v(VIN)\| = 1.01 at 100 kHz), so current injected at PG has
 nothing to cancel: an ideal capacitor of up to 8 pF from VIN to PG moved
 the rejection by less than 0.1 dB.
 
@@ -248,7 +248,7 @@ with ideal capacitors standing in for MIM units and the codes fixed at
 C_B 4 and output 8 (rejection with the trim), in scratch copies of the
 netlist outside the repository. The table below gives the figures
 (gate-loop margin, highest regulation-loop gain above the crossover,
-highest |VOUT/VIN| from 10 Hz to 100 MHz, rejection at 100 kHz).
+highest \|VOUT/VIN\| from 10 Hz to 100 MHz, rejection at 100 kHz).
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,7 @@ VOUT instead of VIN, so the stretch row psr_2m5 loses 1.3 dB at tt
 The supply-gain peak stays near +5 dB at 15 to 20 MHz. Above the
 regulation crossover the pass gate is held by its capacitances, and the
 part of them that returns to node a (C_C) keeps v(PG) from following VIN
-exactly, which sets |VOUT/VIN| near (C_vout + C_gnd)/C_vout. The three
+exactly, which sets \|VOUT/VIN\| near (C_vout + C_gnd)/C_vout. The three
 attempts on it are in doc/notes/loop_gate_loop.md, and psr_peak stays
 open.
 
