@@ -170,7 +170,7 @@ BLOCKS["stage2"] = dict(
         ("MPA", "p", "A EN VIN VIN", 0.6, 0.4, 1),
         ("MPD", "p", "D EN VIN VIN", 0.6, 0.4, 1),
     ] + [("CC%d" % i, "cmim", "ZC PG", 7) for i in range(1, 42)]
-      + [("CF%d" % i, "cmim", "D VOUT_CF", 7) for i in range(1, 41)],
+      + [("CF%d" % i, "cmim", "D VOUT", 7) for i in range(1, 41)],
     rows=[])
 BLOCKS["injector"] = dict(
     ports={"VIN": "VIN", "VSS": "VSS", "CGS": "CGS", "A": "A",
