@@ -211,10 +211,12 @@ the clean-clone CI run of 2026-12-23 16:08 UTC).
 model/ldo.sv is a real-number SystemVerilog model of the regulator for
 system simulation. It covers both modes, both trim codes, load steps and
 supply rejection, and its equations, parameters and limits are given in
-the document Real-number model. Its
-parameters come from block simulations at the corner of use, made by the
-model bench of the sign-off configuration, which also prints the model's
-rejection at 100 kHz next to the transistors' (row model_psr).
+the document Real-number model. The
+parameters of its core come from the extracted ldo_core at the corner and
+VIN of use, with the model's nodes held at the regulator's levels, and
+those of the pass device, bank and divider from their schematics. The
+model bench of the sign-off configuration makes them and prints the
+model's rejection at 100 kHz next to the transistors' (row model_psr).
 
 10. Verification status
 -----------------------

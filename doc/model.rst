@@ -8,66 +8,76 @@ Real-number model
 1. Design
 ---------
 
-model/ldo.sv describes the regulator as the small-signal gains and poles
-of its blocks, with the large-signal limits that a load step reaches. The
-OTA is a transconductance g_m1 into node a, limited by its tail current,
-with the mirror diode's node d as a separate pole. The second stage is a
-transconductance g_m2 into PG with output resistance r_o2, limited to
-±I_s2. C_C in series with R_Z runs from PG to node a, and C_F from VOUT
-into node d. The pass device follows a square law with an output
-conductance, and it loads PG with C_gs and C_gd. The injector delivers
--N·C_B·dV_IN/dt into node a, so that its cancellation of C_F is in the
-model with the sign and size of each C_B code. The divider is an ideal
-ratio for each output code, and VOUT carries the 100 pF on-die load and
-the load current.
+model/ldo.sv describes the regulator as the small-signal gains and
+capacitances of its blocks at the operating point, with the large-signal
+limits that a load step reaches. It has the circuit's nodes d, a, zc, PG
+and VOUT, with VIN and VSS driven. The OTA is a transconductance g_m1
+into nodes a and d, limited by its tail current. The mirror diode loads
+node d with g_md, and the mirror output delivers g_mm times the voltage
+of d into node a. The second stage is a transconductance g_m2 into PG
+with output resistance r_o2, limited to ±I_s2. C_C runs from PG to zc
+and R_Z from zc to a, and C_F runs from VOUT into node d. The pass
+device follows a square law with an output conductance, and it loads PG
+with C_gs and C_gd. The injector delivers -N·C_B·dV_IN/dt into node a,
+lagging by tau_inj, so that its cancellation of C_F is in the model with
+the sign and size of each C_B code. The divider is an ideal ratio for
+each output code, and VOUT carries the 100 pF on-die load and the load
+current.
 
-The injector's current lags N·C_B·dV_IN/dt by the time constant
-tau_inj of the bank's CGS node and the injector mirror. The second
-stage's sink current grows by g_sv per volt of VIN above its level at the
-DC operating point, because its bias follows VIN and its drain
-conductance returns to VSS. The ripple of the sink's bias is partly in
-quadrature with VIN, about half of it from the mode-change filter of the
-bias block, so the sink also draws C_sv dV_IN/dt. Both paths set the
-floor of the rejection at the best C_B code, since they are out of phase
-with the C_F current that the injector cancels.
+Every parameter of the core comes from the extracted ldo_core at the
+same corner and VIN, with its nodes d, a, zc, PG, VOUT_CF and TAP held
+at the regulator's levels (section 4). The core's capacitances between
+these nodes are kept as measured, in both directions, because the MOS
+transcapacitances are not reciprocal. A rise at node a takes current
+from the pair's a side and, through the common tail, returns part of it
+on the d side, which the model carries as g_tail.
 
-Nodes a and d are written as deviations from their balanced levels and
-are referred to VIN, because both sit one PMOS gate voltage below VIN and
-follow it. The output resistances r_o1 and r_o2 and the node capacitances
-C_a and C_d return to VIN, since the PMOS loads and the PMOS gates that
-set them are tied there. Capacitance of node a or d to VSS would draw
-supply current into the node and move the best C_B code. It is left out,
-since at those nodes the leaf netlists tie only drains and wiring to VSS.
+The bias lines of the OTA's tail, its boost sinks and the second stage's
+sink follow VIN, so these sinks draw current from nodes a, d and PG in
+step with the supply. At node d that current flows through the mirror
+diode and moves d off VIN, which changes the current that C_F draws and
+so the C_B code at which the injector cancels it. The model carries this
+current at each node as a conductance g_sv and a capacitance C_sv to VIN
+in the sinks' place. Both are taken at 100 kHz, so the supply current is
+an estimate at other frequencies.
+
+Nodes a, d and zc are written as deviations from their balanced levels
+and are referred to VIN, because they sit one PMOS gate voltage below VIN
+and follow it. The output resistances r_o1 and r_o2, the mirror and the
+node capacitances C_a and C_d return to VIN, since the PMOS loads and
+the PMOS gates that set them are tied there.
 
 2. Node equations
 -----------------
 
-The six states are x_d = v(d) - V_IN and x_a = v(a) - V_IN (both zero at
-balance), v_C across C_C (PG side minus the R_Z side), v_PG, v_OUT and the
+The six states are x_d = v(d) - V_IN, x_a = v(a) - V_IN and
+x_z = v(zc) - V_IN (all three zero at balance), v_PG, v_OUT and the
 injector current i_J into node a. Each equation is the current balance
-of one node::
+of one node, in which C(X) stands for the current that leaves node X
+through its capacitors and couplings::
 
-    node d   (C_d + C_F) dx_d/dt - C_F dv_OUT/dt = -g_md x_d - i_p - C_F dV_IN/dt
-    node a   C_a dx_a/dt = -g_md x_d + i_p - x_a / r_o1 - i_Z + i_J
+    node d   C(d)  = -g_md x_d - i_p + g_tail x_a - g_sv,d dV - C_sv,d dV_IN/dt
+    node a   C(a)  = -g_mm x_d + i_p - x_a / r_o1 - (x_a - x_z) / R_Z + i_J
+                     - g_sv,a dV - C_sv,a dV_IN/dt
+    node zc  C(zc) = (x_a - x_z) / R_Z
+    PG       C(PG) = i_2 - g_sv,PG dV - C_sv,PG dV_IN/dt
+    VOUT     C(VOUT) = I_pass - I_load
     injector tau_inj di_J/dt = -i_J - N C_B dV_IN/dt
-    C_C      C_C dv_C/dt = -i_Z
-    PG       (C_gs + C_gd) dv_PG/dt - C_gd dv_OUT/dt
-                 = i_2 + i_Z - g_sv (V_IN - V_IN,op) + (C_gs - C_sv) dV_IN/dt
-    VOUT     (C_out + C_F + C_gd) dv_OUT/dt - C_F dx_d/dt - C_gd dv_PG/dt
-                 = I_pass - I_load + C_F dV_IN/dt
 
-The branch currents are::
+where dV = V_IN - V_IN,op and V_IN,op is VIN at the DC operating point.
+The named capacitors are C_d and C_a (to VIN), C_F (d to VOUT), C_C (zc
+to PG), C_gs and C_gd of the pass device and C_out (VOUT to VSS). A
+coupling c_X_Y adds c_X_Y (dv_X/dt - dv_Y/dt) to C(X) alone. The branch
+currents are::
 
     i_p     = (I_tail / 2) tanh(g_m1 (V_ref - beta v_OUT) / I_tail)
-    i_Z     = (x_a + V_IN - v_PG + v_C) / R_Z
     i_2     = I_s2 tanh((-g_m2 x_a - (v_PG - V_IN + V_sg,op) / r_o2) / I_s2)
     V_sg,op = V_tp + sqrt(2 I_op / k_p)
 
 i_p is the pair's half-difference current, so the OTA delivers g_m1 times
-the input difference into node a at small signal and at most I_tail.
-beta is the divider ratio of the output code. V_sg,op is the pass
-device's gate drive at I_op, where the second stage is balanced, and
-V_IN,op is VIN at the DC operating point.
+the input difference at small signal and at most I_tail. beta is the
+divider ratio of the output code. V_sg,op is the pass device's gate drive
+at I_op, where the second stage is balanced.
 
 The pass current, with V_ov = V_IN - v_PG - V_tp, V_sd = V_IN - v_OUT and
 lambda = g_dsp / I_op, is::
@@ -77,13 +87,14 @@ lambda = g_dsp / I_op, is::
     I_pass = 0                                              otherwise
 
 Below the mirror pole g_md / (C_d + C_F), the first equation gives a
-mirror current of C_F dV_IN/dt into node a, and the injector removes
-N C_B dV_IN/dt. The two cancel when N·C_B equals C_F.
+mirror current of C_F times the rate of change of v(d) - v(VOUT) into
+node a, and the injector removes N C_B dV_IN/dt. The two cancel when
+N·C_B equals C_F times the share of the supply ripple that reaches d.
 
-MODE selects the full or low-power value of g_m1, r_o1, g_md, I_tail,
-g_m2, r_o2 and I_s2 at the next step. With EN low, PG is held at VIN,
-nodes a and d at balance, and the load discharges VOUT. PG is clamped to
-0 V and VIN, and VOUT to 0 V and above.
+MODE selects the full or low-power value of g_m1, r_o1, g_md, g_mm,
+g_tail, I_tail, g_m2, r_o2 and I_s2 at the next step. With EN low, PG is
+held at VIN, nodes a, d and zc at balance, and the load discharges VOUT.
+PG is clamped to 0 V and VIN, and VOUT to 0 V and above.
 
 3. Integration
 --------------
@@ -147,8 +158,9 @@ mode or a trim input stops the run.
 The parameters are read at time 0 from the file given by ``+params=FILE``,
 one ``name value`` pair a line in SI units, with ``#`` starting a comment.
 A missing file, a missing, unknown or repeated name, a value that is not a
-plain number, or a non-positive capacitance, resistance, current, k_p,
-g_md or tau_inj ends the run with ``$fatal``. The run also stops when sqrt(2 k_p I_op)
+plain number, a non-positive named capacitance, resistance, current,
+k_p, g_md, g_mm or tau_inj, or a negative capacitance to VIN or VSS ends
+the run with ``$fatal``. The run also stops when sqrt(2 k_p I_op)
 and g_mp differ by more than 20 %, because both describe the pass device
 at I_op and must come from the same block run. The names are listed
 below.
@@ -188,7 +200,13 @@ below.
      - capacitance of node a and node d, returned to VIN
    * - gmd_full, gmd_low
      - S
-     - g_m of the OTA mirror diode at node d
+     - conductance g_md of node d, the mirror diode's g_m with every g_ds there
+   * - gmm_full, gmm_low
+     - S
+     - mirror output g_mm, current into a per volt at d
+   * - gtail_full, gtail_low
+     - S
+     - g_tail, current into d per volt at a through the pair's tail
    * - itail_full, itail_low
      - A
      - OTA tail current
@@ -201,12 +219,18 @@ below.
    * - is2_full, is2_low
      - A
      - largest second-stage sink or source current
-   * - sink_vin
+   * - sink_vin_d, sink_vin_a, sink_vin_pg
      - S
-     - growth g_sv of the second-stage sink per volt of VIN
-   * - sink_vin_cap
+     - g_sv of the sinks at d, a and PG, current drawn per volt of VIN
+   * - sink_vin_cap_d, sink_vin_cap_a, sink_vin_cap_pg
      - F
-     - growth C_sv of the second-stage sink per dV_IN/dt, either sign
+     - C_sv of the same sinks, current drawn per dV_IN/dt, either sign
+   * - c_X_Y for X and Y among d, a, zc, pg and vout
+     - F
+     - charge on X per volt on Y, beyond C_F and C_C, either sign
+   * - c_zc_vin, c_zc_vss, c_pg_vss, c_vout_vin, c_vout_vss
+     - F
+     - capacitance of zc, PG and VOUT to the rails, beyond the named ones
    * - gmp, gdsp
      - S
      - pass device g_m and g_ds at I_op
@@ -219,6 +243,24 @@ below.
    * - iop
      - A
      - pass current at which gmp and gdsp were taken
+
+The model bench writes these from three runs at the corner and VIN of
+use. The regulator with the extracted core is trimmed, and its levels at
+20 mA in full mode and at 1 mA in low power are taken. The extracted
+ldo_core then runs alone with VIN, TAP, PG, VOUT_CF and its nets d, a and
+zc held by sources at those levels, and one source at a time is driven at
+100 kHz. The current that the core delivers into each held node per
+volt at the driven one gives, by its real part, g_m1 (TAP), g_md, g_mm
+and g_tail (d and a), r_o1, R_Z, g_m2 and r_o2, and, by its imaginary
+part over omega, C_F, C_C, the couplings and the node capacitances. What
+VIN delivers beyond the named elements is the sinks' supply current, and
+what the bank's plates (driven apart from VIN) deliver into a gives N
+and tau_inj at the trimmed C_B code. I_tail and I_s2 are the operating
+currents of the input pair and of the second stage's sink. The pass
+device, the bank of each code and the divider of each code are probed
+alone from their schematics. The bench stops when the held core carries
+more than 10 nA into a held node at DC, which would mean that it does
+not sit at the regulator's operating point.
 
 model/psr_run.sv is the top of the rejection run. It takes the plusargs
 below, holds the DC level for 5 us, applies a sine to VIN, lets it run
@@ -260,7 +302,10 @@ It prints one line ``model_psr_db = X`` (20 log10 of the VOUT amplitude
 over the VIN amplitude) and one line ``model_vout_v = X`` (the mean of
 VOUT over the window), and ends with ``$finish``. It ends with ``$fatal``
 when VOUT lies outside 0.5 to 1.5 V before the sine or at any sample of
-the window. A run at 100 kHz takes about 7 s, and lower frequencies take
+the window, and when the rms of VOUT less its mean and the sine at the
+drive frequency exceeds a tenth of that sine's rms, because an
+oscillation of the model or a transient that has not died out would
+otherwise be read as a rejection. A run at 100 kHz takes about 7 s, and lower frequencies take
 longer in proportion to their period.
 
 The step is the parameter DT of psr_run, 0.5 ns unless it is set when
@@ -323,9 +368,11 @@ real-number model.
 --------
 
 model/tb_ldo.sv reads tests/cases/model_params.txt, a parameter set
-estimated from the leaf netlists and the loop analysis at tt. It is a
-test input and not the result of a block run. Its injector is ideal
-(tau_inj of 1 ns) and its sink has no supply dependence. Five copies of
+estimated from the leaf netlists and the loop analysis at tt.
+It is a test input and not the result of a block run. Its injector is
+ideal (tau_inj of 1 ns), its mirror output equals its diode, its sinks
+draw no supply current, and it has no tail term and no couplings beyond
+the named capacitors. Five copies of
 the model run side by side at VIN 1.8 V, output code 8 and C_B code 4
 unless stated. The checks, their limits and the results of the present
 revision are given below.
@@ -401,16 +448,29 @@ the soft-start network between TAP and FB and the REF source resistance
 are left out, so FB is beta·VOUT at every frequency. The pass device has
 no weak inversion, and its square law gives more g_m at 0.1 mA than the
 circuit, which makes the model's undershoot smaller than the transistor
-figure. The OTA has no offset. Node capacitance to VSS at a, d and CGS,
-which the extracted core carries from the VSS shields of those tracks,
-is left out, and of the bias only the second-stage sink follows VIN. The
-supply current that the OTA's tail and boost sinks draw from nodes a and
-d is left out as well, which makes the model's rejection at the trimmed
-code 1 to 4 dB shallower than that of the schematic regulator. Both g_sv
-and C_sv are taken at 100 kHz, so the sink's supply current is an
-estimate at other frequencies. The parameters of the tests are
-estimates. The model bench (model/bench.py,
-bench ``model`` of signoff/ldo.toml) writes a parameter file from block
-runs at each corner and VIN and compares the model's 100 kHz rejection
+figure. The OTA has no offset.
+
+The core's parameters are the extracted core's admittances between the
+model's nodes at 100 kHz, read as a conductance and a capacitance each.
+Away from 100 kHz they are estimates. The sinks' supply current in
+particular follows bias lines that are filtered and coupled to VIN, so
+it is a band-pass in the circuit: with the nodes held, VIN draws about
+1 uS from node d at 1 kHz, 12 uS near 100 kHz and 5 uS at 10 MHz (tt,
+VIN 2.0 V), while the model's conductance and capacitance hold the
+100 kHz value and let the quadrature part grow with frequency. Above
+about 1 MHz the model's supply gain is therefore not a figure of the
+circuit. Its gate loop is also far less damped than the circuit's: the
+held PG node shows 39 uS of loss at 27 MHz against 5 uS at 100 kHz, so
+the model's supply gain peaks by more than 50 dB near 27 MHz at VIN
+2.0 V where the circuit peaks by 20 dB. These figures come from copies
+of the core deck of ``signoff sim signoff/ldo.toml model --corner tt
+--samples 0 -j 1`` (2026-12-23) swept with ngspice outside sign-off, and
+from psr_run with a 0.1 mV sine on that run's parameter file. The
+circuit's peak is that of the gate_loop bench at tt, 20 mA, given in the
+list of open rows. The quadrature part of the
+pair's transconductance, a lag of 2 degrees at 100 kHz, is left out.
+The parameters of the tests are estimates. The model bench
+(model/bench.py, bench ``model`` of signoff/ldo.toml) writes a parameter
+file at each corner and VIN and compares the model's 100 kHz rejection
 with the transistor level, as given in the design-failure note on the
 model's rejection.

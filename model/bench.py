@@ -17,8 +17,15 @@ VDD     = float(os.environ["SIGNOFF_VDD"])
 LEAVES  = os.path.join(ROOT, "build", "netlist")
 BENCH   = os.path.join(ROOT, "bench")
 FREQ    = 100e3
+OMEGA   = 2 * math.pi * FREQ
 ILOAD   = 20e-3
 ILOW    = 1e-3
+
+# nets of the extracted core that the model names
+CORE_NETS = {"d": "d", "a": "a", "zc": "xstage2_zc"}
+HELD      = ["d", "a", "zc", "pg", "vout"]
+DRIVES    = ["vin", "vin_cb", "tap"] + HELD
+DRIVES_LOW = ["tap", "d", "a", "pg"]
 
 
 def fail(message):
@@ -53,6 +60,8 @@ def ngspice(name, text):
         handle.write(log)
     if result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", log, re.M):
         fail(f"ngspice stopped in {name}.sp, see {name}.log")
+    if "Transient op started" in log:
+        fail(f"{name}.sp reached its operating point by the transient fallback, see {name}.log")
     values = {}
     for line in log.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
@@ -71,8 +80,13 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+def show(name, expression):
+    # a let that fails keeps the old value, so the sentinel goes first
+    return f'let bench_value = 1e99\nlet bench_value = {expression}\necho "{name} = $&bench_value"'
+
+
 # ---------------------------------------------------------------
-# Regulator top level shared by both decks
+# Regulator with the extracted core: trim, rejection, levels
 # ---------------------------------------------------------------
 
 def top(core):
@@ -117,12 +131,17 @@ Bload    vout 0           I={{load_dc}}*(1-exp(-max(v(vout),0)/0.05))
 """
 
 
-# ---------------------------------------------------------------
-# Transistor regulator, extracted core: trim and rejection
-# ---------------------------------------------------------------
+# The held core must meet these levels to a few microvolts, finer than
+# echo prints, so they are printed to ten digits.
+def levels(tag):
+    nodes = {"vin": "v(vin)", "tap": "v(xdut.tap)", "vout": "v(vout)", "pg": "v(xdut.pg)"}
+    nodes.update({name: f"v(xdut.xcore.{net})" for name, net in CORE_NETS.items()})
+    return "\n".join(f"let level_{name}_{tag} = {expression}\nprint level_{name}_{tag}"
+                     for name, expression in nodes.items())
+
 
 def transistor_run():
-    text = f"""model_transistors  trim and 100 kHz rejection, extracted core
+    text = f"""model_transistors  trim, 100 kHz rejection and levels, extracted core
 .include {HEADER}
 .include {NETLIST}
 {top("ldo_core")}
@@ -130,13 +149,24 @@ def transistor_run():
 .include {BENCH}/op_check.inc
 
 .control
+* full mode, 20 mA
 op
-let bench_vout = v(vout)
-echo "transistor_vout_v = $&bench_vout"
+{show("transistor_vout_v", "v(vout)")}
+{levels("full")}
+{show("gmp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gm]")}
+{show("gdsp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gds]")}
+{show("iop", "@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]")}
 destroy all
 ac lin 1 {FREQ} {FREQ}
-let bench_psr = db(v(vout)/v(vin))
-echo "transistor_psr_db = $&bench_psr"
+{show("transistor_psr_db", "db(v(vout)/v(vin))")}
+
+* low-power mode, 1 mA
+alterparam mode=0
+alterparam iload={ILOW}
+reset
+destroy all
+op
+{levels("low")}
 .endc
 .end
 """
@@ -144,146 +174,139 @@ echo "transistor_psr_db = $&bench_psr"
 
 
 # ---------------------------------------------------------------
-# Block runs, leaf schematics
+# Extracted core with the model's nodes held
 # ---------------------------------------------------------------
-# The leaves are biased inside a regulator made of their schematics, so
-# every block sits at the row's operating point and drives its own next
-# stage. Sense sources in the bank and injector branches give the
-# injector's current into node a. A second deck holds lone probes for the
-# pass device's current law and capacitances, C_B of each code, the
-# divider ratios and the capacitor and resistor units.
+# The core is run alone, with VIN, TAP, PG, VOUT and its inner nodes d,
+# a and zc held by sources at the regulator's levels, so that it sits at
+# the regulator's operating point. The control pins are driven from the
+# bench's source, above the VIN node by the 1 Ohm drop, as in the
+# regulator; at VIN they would leave the EN clamps leaking into PG. Driving one source at a time at
+# 100 kHz gives the current that the core delivers into every held node
+# per volt, the admittances from which the model's block parameters
+# follow. The bank's plates (VIN_CB) are driven apart from VIN, so that
+# the injector's current is read on its own.
 
-def leaf_line(cell, prefix):
-    path = os.path.join(LEAVES, cell + ".spice")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.upper().startswith(prefix)]
-    return lines
-
-
-def unit_size(lines):
-    sizes = {tuple(word for word in line if word.startswith(("w=", "l="))) for line in lines}
-    if len(sizes) != 1:
-        fail(f"units of unequal size: {sizes}")
-    return " ".join(sizes.pop())
-
-
-def device(path, name):
-    kind = "nsg13_hv_pmos" if name.startswith("p:") else "nsg13_hv_nmos"
-    return f"@n.xdut.xcore.{path}.{name[2:]}.{kind}"
-
-
-OTA_A   = ["p:xm4", "n:xm2", "n:xmx2a", "n:xmx2b"]
-INJ_A   = ["p:xmpo", "n:xmno1", "n:xmno2", "n:xmno3", "n:xmno4"]
-OTA_D   = ["p:xm3", "n:xm1", "n:xmx1a", "n:xmx1b"]
-STAGE_PG = ["p:xm5", "n:xm6", "p:xmpu"]
+def core_subckt():
+    with open(NETLIST) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt ldo_core (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        fail(f"no ldo_core in {NETLIST}")
+    body = match.group(2)
+    for net in CORE_NETS.values():
+        if not re.search(rf"\s{net}\s", body):
+            fail(f"the extracted core has no net {net}")
+    devices = [line.split() for line in body.splitlines()
+               if line[:1].upper() == "X" and re.search(r"sg13_hv_[np]mos", line)]
+    ports = match.group(1) + " " + " ".join(CORE_NETS.values())
+    return f".subckt ldo_core_held {ports}{body}.ends ldo_core_held\n", devices
 
 
-def show(name, expression):
-    # a let that fails keeps the old value, so the sentinel goes first
-    return f'let bench_value = 1e99\nlet bench_value = {expression}\necho "{name} = $&bench_value"'
+def device_sum(devices, quantity, select):
+    # Extraction may list either end of a channel first, so currents are
+    # summed by magnitude.
+    terms = [f"abs(@n.xdut.xcore.{words[0].lower()}.n{words[5].lower()}[{quantity}])"
+             for words in devices if select(words)]
+    if not terms:
+        fail(f"no device of the extracted core for {quantity}")
+    return " + ".join(terms)
 
 
-def operating_point_lines(tag):
-    lines = []
-    def tagged(name, expression):
-        lines.append(show(f"{name}_{tag}", expression))
+def held_nodeset():
+    # the held nodes take their levels from their sources
+    with open(os.path.join(BENCH, "core_nodeset.inc")) as handle:
+        lines = [line for line in handle
+                 if not re.match(r"\.nodeset v\(xdut\.(pg|xcore\.a|xcore\.d)\)=", line)]
+    return "".join(lines)
 
 
-    tagged("gm1", device("xota", "n:xm2") + "[gm]")
-    tagged("itail", device("xota", "n:xmt") + "[ids]")
-    tagged("gm2", device("xstage2", "p:xm5") + "[gm]")
-    tagged("is2", device("xstage2", "n:xm6") + "[ids]")
-    tagged("gm3", device("xota", "p:xm3") + "[gm]")
-    drains_a = [("xota", name) for name in OTA_A] + [("xinj", name) for name in INJ_A] + [("xstage2", "p:xmpa")]
-    drains_d = [("xota", name) for name in OTA_D] + [("xstage2", "p:xmpd")]
-    for group, devices in (("gds_a", drains_a), ("gds_d", drains_d),
-                           ("gds_pg", [("xstage2", name) for name in STAGE_PG])):
-        tagged(group, " + ".join(device(path, name) + "[gds]" for path, name in devices))
-    def gate(path, name):
-        base = device(path, name)
-        return f"{base}[cgg] + {base}[cgsol] + {base}[cgdol]"
-    def drain(path, name):
-        base = device(path, name)
-        return f"{base}[cjd] + {base}[cgdol]"
-    tagged("ca", " + ".join([gate("xstage2", "p:xm5")] + [drain(path, name) for path, name in drains_a]))
-    tagged("cd", " + ".join([gate("xota", "p:xm3"), gate("xota", "p:xm4")]
-                          + [drain(path, name) for path, name in drains_d]))
-    return "\n".join(lines)
+def columns(drives, tag):
+    runs = []
+    for drive in drives:
+        lines = [f"alter vhold_{name} acmag = {1 if name == drive else 0}" for name in ["vin", "vin_cb"] + ["tap"] + HELD]
+        lines.append(f"ac lin 1 {FREQ} {FREQ}")
+        for node in HELD:
+            lines.append(show(f"y_{tag}_{drive}_{node}_re", f"real(i(vhold_{node}))"))
+            lines.append(show(f"y_{tag}_{drive}_{node}_im", f"imag(i(vhold_{node}))"))
+        runs.append("\n".join(lines))
+    return "\n\n".join(runs)
 
 
-def block_run(cb_code, out_code):
-    leaves = "\n".join(f".include {LEAVES}/{cell}.spice" for cell in
-                       ("ldo_bias", "ldo_softstart", "ldo_ota", "ldo_stage2", "ldo_injector",
-                        "ldo_cbank", "ldo_divider", "ldo_pass"))
-    text = f"""model_blocks  operating points of the leaf schematics
+def residuals(tag):
+    return "\n".join(show(f"hold_current_{tag}_{node}", f"abs(i(vhold_{node}))") for node in HELD)
+
+
+def core_run(levels_found, cb_code, out_code):
+    subckt, devices = core_subckt()
+    fb_gate = lambda words: words[2].lower() in ("fb", "ref") and words[5] == "sg13_hv_nmos"
+    sink_s2 = lambda words: (words[2].lower() == "ib_s2" and words[5] == "sg13_hv_nmos"
+                             and "pg" in (words[1].lower(), words[3].lower()))
+    holds = "\n".join(f".param hold_{name}={levels_found[f'level_{name}_full']:.10g}"
+                      for name in ["vin", "tap"] + HELD)
+    lows = "\n".join(f"alterparam hold_{name}={levels_found[f'level_{name}_low']:.10g}"
+                     for name in ["vin", "tap"] + HELD)
+    text = f"""model_core  extracted core with the model's nodes held
 .include {HEADER}
-{leaves}
-* the header names the extracted core's nets, these leaves keep theirs
-.include {BENCH}/core_schematic.inc
-
-.subckt core_probe VIN VSS VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG
-xbias    VIN VSS EN MODE RDY IB_OTA IB_S2 IB_INJ IB_CG IB_BST NR  ldo_bias
-xss      VIN VSS TAP REF FB RDY                            ldo_softstart
-xota     VIN VSS REF FB A D IB_OTA IB_BST TAIL             ldo_ota
-xstage2  VIN VSS A D PG VOUT RDY IB_S2 EN                  ldo_stage2
-xinj     VIN VSS CGS_INJ A_INJ IB_INJ IB_CG EN             ldo_injector
-xcbank   VIN_CB VSS CGS TRIM_CB2 TRIM_CB1 TRIM_CB0         ldo_cbank
-Vsense_bank  CGS   CGS_INJ  0
-Vsense_inj   A_INJ A        0
-xwfb     FB   VSS cparasitic c=10f
-xwa      A    VSS cparasitic c=20f
-xwd      D    VSS cparasitic c=20f
-xwcgs    CGS  VSS cparasitic c=30f
-.ends core_probe
-{top("core_probe")}
+.include {NETLIST}
+{subckt}
+.param vdd={VDD} mode=1 trimming=0 iload={ILOAD}
 .param cb_code={cb_code} out_code={out_code}
+.param vin_dc={VDD} mode_bit={{mode}} load_dc={{iload}}
+{holds}
+
+.subckt core_holder VIN VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG D A ZC
+xcore    VIN 0 VIN_CB REF EN MODE TRIM_CB2 TRIM_CB1 TRIM_CB0 TAP VOUT PG D A ZC  ldo_core_held
+.ends core_holder
+
+xdut     vin vin_cb ref en mode tcb2 tcb1 tcb0 tap vout pg d a zc  core_holder
+Vhold_vin    vin 0     dc {{hold_vin}} ac 0
+Vhold_vin_cb vin_cb 0  dc {{hold_vin}} ac 0
+Vhold_tap    tap 0     dc {{hold_tap}} ac 0
+Vhold_vout   vout 0    dc {{hold_vout}} ac 0
+Vhold_pg     pg 0      dc {{hold_pg}} ac 0
+Vhold_d      d 0       dc {{hold_d}} ac 0
+Vhold_a      a 0       dc {{hold_a}} ac 0
+Vhold_zc     zc 0      dc {{hold_zc}} ac 0
+Vref     ref_src 0        1.0
+Rref     ref_src ref      10k
+Ven      en_src 0         {{vdd}}
+Ren      en_src en        1k
+Vmode    mode_src 0       {{mode*vdd}}
+Rmode    mode_src mode    1k
+Vpins    pin_supply 0     {{vdd}}
+.include {BENCH}/trim_pins.inc
+{held_nodeset()}
 
 .control
 * full mode, 20 mA
 op
-{show("schematic_vout_v", "v(vout)")}
-{show("pass_vg", "v(xdut.pg)")}
-{operating_point_lines("full")}
-{show("gmp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gm]")}
-{show("gdsp", "@n.xdut.xpass.xmp.nsg13_hv_pmos[gds]")}
-{show("iop", "@n.xdut.xpass.xmp.nsg13_hv_pmos[ids]")}
-{show("gm6", device("xstage2", "n:xm6") + "[gm]")}
-{show("gds6", device("xstage2", "n:xm6") + "[gds]")}
-
-* injector mirror and rejection at 100 kHz
-ac lin 1 {FREQ} {FREQ}
-let bench_ratio = i(v.xdut.xcore.vsense_inj)/i(v.xdut.xcore.vsense_bank)
-{show("injector_ratio_real", "real(bench_ratio)")}
-{show("injector_ratio_imag", "imag(bench_ratio)")}
-let bench_admittance = i(v.xdut.xcore.vsense_inj)/v(vin)
-{show("injector_admittance_real", "real(bench_admittance)")}
-{show("injector_admittance_imag", "imag(bench_admittance)")}
-{show("schematic_psr_db", "db(v(vout)/v(vin))")}
-{show("sink_bias_ripple", "real(v(xdut.xcore.ib_s2)/v(vin))")}
-{show("sink_bias_ripple_imag", "imag(v(xdut.xcore.ib_s2)/v(vin))")}
+{residuals("full")}
+{show("itail_full", device_sum(devices, "ids", fb_gate))}
+{show("is2_full", device_sum(devices, "ids", sink_s2))}
+{columns(DRIVES, "full")}
 
 * low-power mode, 1 mA
 alterparam mode=0
 alterparam iload={ILOW}
+{lows}
 reset
 op
-{show("schematic_low_vout_v", "v(vout)")}
-{operating_point_lines("low")}
+{residuals("low")}
+{show("itail_low", device_sum(devices, "ids", fb_gate))}
+{show("is2_low", device_sum(devices, "ids", sink_s2))}
+{columns(DRIVES_LOW, "low")}
 .endc
 .end
 """
-    return ngspice("blocks", text)
+    return ngspice("core", text)
 
 
-def probe_run(pass_vg, vout):
-    cf_units = leaf_line("ldo_stage2", "XCF")
-    cc_units = leaf_line("ldo_stage2", "XCC")
-    rz_line = leaf_line("ldo_stage2", "XRZ")
-    if len(rz_line) != 1:
-        fail("ldo_stage2 has no single XRZ")
-    rz_model = rz_line[0][4]
-    rz_size = " ".join(rz_line[0][5:])
+# ---------------------------------------------------------------
+# Pass device, bank and divider alone
+# ---------------------------------------------------------------
+# These three are not drawn yet and are probed from their schematics.
 
+def probe_run(vin, pass_vg, vout):
     banks = []
     for code in range(8):
         bits = " ".join("vcbp_hi" if code >> bit & 1 else "0" for bit in (2, 1, 0))
@@ -295,49 +318,38 @@ def probe_run(pass_vg, vout):
         dividers.append(f"xdp{code} vdp_hi 0 vdp_out dp{code} {bits} ldo_divider")
     ratios = "\n".join(show(f"divider_ratio_{code}", f"v(dp{code})/v(vdp_out)") for code in range(16))
     bank_caps = "\n".join(show(f"cb_{code}", f"imag(i(vcbp{code}))/bench_omega") for code in range(8))
-    leaves = "\n".join(f".include {LEAVES}/{cell}.spice" for cell in ("ldo_cbank", "ldo_divider", "ldo_pass"))
 
-    text = f"""model_probes  pass device, bank, divider and units alone
+    text = f"""model_probes  pass device, bank and divider alone
 .include {HEADER}
-{leaves}
+.include {LEAVES}/ldo_cbank.spice
+.include {NETLIST}
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* pass device at the regulator's gate and output levels
-Vpp_in   pp_in 0   {VDD}
+* pass device at the regulator's supply, gate and output levels
+Vpp_in   pp_in 0   {vin}
 Vpp_g    pp_g 0    dc {pass_vg} ac 0
 Vpp_out  pp_out 0  dc {vout} ac 0
 xpp      pp_in pp_g pp_out ldo_pass
 
 * bank of each code, plates on one source, CGS held
-Vcbp_in  vcbp_in 0 dc {VDD} ac 1
-Vcbp_hi  vcbp_hi 0 {VDD}
+Vcbp_in  vcbp_in 0 dc {vin} ac 1
+Vcbp_hi  vcbp_hi 0 {vin}
 {chr(10).join(banks)}
 
 * divider of each code
-Vdp_hi   vdp_hi 0  {VDD}
+Vdp_hi   vdp_hi 0  {vin}
 Vdp_out  vdp_out 0 {vout}
 {chr(10).join(dividers)}
-
-* capacitor and resistor units
-Vcf_unit cf_unit 0 dc 0 ac 1
-xcf_unit cf_unit 0 cap_cmim {unit_size(cf_units)}
-Vcc_unit cc_unit 0 dc 0 ac 1
-xcc_unit cc_unit 0 cap_cmim {unit_size(cc_units)}
-Vrz_unit rz_unit 0 0.1
-xrz_unit rz_unit 0 0 {rz_model} {rz_size}
 
 .control
 let bench_omega = 2*pi*{FREQ}
 op
-{show("rz_unit_current", "-i(vrz_unit)")}
 {ratios}
 
 * gate capacitance, then gate-drain capacitance
 alter vpp_g acmag = 1
 ac lin 1 {FREQ} {FREQ}
 {show("pass_cgg", "-imag(i(vpp_g))/bench_omega")}
-{show("cf_unit", "-imag(i(vcf_unit))/bench_omega")}
-{show("cc_unit", "-imag(i(vcc_unit))/bench_omega")}
 {bank_caps}
 alter vpp_g acmag = 0
 alter vpp_out acmag = 1
@@ -350,17 +362,14 @@ wrdata {OUT}/pass_sweep.txt -i(vpp_in)
 .endc
 .end
 """
-    values = ngspice("probes", text)
-    values["cf_units"] = len(cf_units)
-    values["cc_units"] = len(cc_units)
-    return values
+    return ngspice("probes", text)
 
 
 # ---------------------------------------------------------------
 # Pass device current law from two currents
 # ---------------------------------------------------------------
 
-def pass_law(iop):
+def pass_law(vin, iop):
     points = []
     with open(os.path.join(OUT, "pass_sweep.txt")) as handle:
         for line in handle:
@@ -380,8 +389,8 @@ def pass_law(iop):
     # two currents close to the operating point, so the square law
     # matches the device's slope there
     high, low = 1.1 * iop, 0.9 * iop
-    vsg_high = VDD - gate_at(high)
-    vsg_low = VDD - gate_at(low)
+    vsg_high = vin - gate_at(high)
+    vsg_low = vin - gate_at(low)
     slope = (math.sqrt(high) - math.sqrt(low)) / (vsg_high - vsg_low)
     kp = 2 * slope ** 2
     vtp = vsg_high - math.sqrt(high) / slope
@@ -391,61 +400,115 @@ def pass_law(iop):
 # ---------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------
+# into(drive, node) is the current that the core delivers into a held
+# node per volt at the driven source, so a capacitance between two held
+# nodes reads +j omega c. The couplings are kept in both directions,
+# because the MOS transcapacitances are not reciprocal.
 
-def parameters(blocks, cb_code):
-    get = lambda name: need(blocks, name)[0]
+INNER = ["d", "a", "zc", "pg", "vout"]
+NAMED = [("d", "vout"), ("zc", "pg")]
+
+
+def parameters(values, cb_code):
+    get = lambda name: need(values, name)[0]
+
+    def into(drive, node, tag="full"):
+        return complex(get(f"y_{tag}_{drive}_{node}_re"), get(f"y_{tag}_{drive}_{node}_im"))
+
+    def coupling(first, second):
+        return into(second, first).imag / OMEGA
+
+    def mutual(first, second):
+        return (coupling(first, second) + coupling(second, first)) / 2
+
+    def own(node):
+        return -into(node, node).imag / OMEGA
+
     table = []
     def put(name, value, source):
         table.append((name, value, source))
 
+    core = "extracted core, nodes held"
     put("vref", 1.0, "REF source of the bench")
     for code in range(16):
         put(f"divider_ratio_{code}", get(f"divider_ratio_{code}"), "schematic, DC run of ldo_divider")
     for code in range(8):
         put(f"cb_{code}", get(f"cb_{code}"), "schematic, AC run of ldo_cbank, CGS held")
-    # current into A per VIN in the regulator, over j omega C_B of the
-    # trimmed code, is -N / (1 + j omega tau)
-    admittance = complex(get("injector_admittance_real"), get("injector_admittance_imag"))
-    inverse = -1j * 2 * math.pi * FREQ * get(f"cb_{cb_code}") / admittance
+
+    # injector: current into a per volt on the bank's plates is
+    # -N j omega C_B / (1 + j omega tau) at the trimmed code
+    injector = into("vin_cb", "a")
+    inverse = -1j * OMEGA * get(f"cb_{cb_code}") / injector
     gain = 1 / inverse.real
-    tau = inverse.imag * gain / (2 * math.pi * FREQ)
-    source = f"schematic, injector current into A per VIN at 100 kHz in the regulator, C_B code {cb_code}"
+    source = f"{core}, current into a per volt on VIN_CB at 100 kHz, C_B code {cb_code}"
     put("injector_gain", gain, source)
-    put("injector_tau", tau, source)
-    ratio = complex(get("injector_ratio_real"), get("injector_ratio_imag"))
-    put("# mirror_ratio", -ratio.real, "schematic, injector current over bank current, for reference")
-    put("cf", blocks["cf_units"] * get("cf_unit"), "schematic, C_F units of ldo_stage2 times one unit's AC run")
-    put("cc", blocks["cc_units"] * get("cc_unit"), "schematic, C_C units of ldo_stage2 times one unit's AC run")
-    put("rz", 0.1 / get("rz_unit_current"), "schematic, DC run of the R_Z resistor")
+    put("injector_tau", inverse.imag * gain / OMEGA, source)
+
+    # compensation
+    rz = 2 / (into("a", "zc").real + into("zc", "a").real)
+    put("cf", mutual("d", "vout"), f"{core}, d to VOUT_CF")
+    put("cc", mutual("zc", "pg"), f"{core}, zc to PG")
+    put("rz", rz, f"{core}, zc to a")
     put("cout", 100.3e-12, "bench load and VOUT wire estimate")
+
+    # error amplifier and second stage
     for tag, where in (("full", "20 mA, full mode"), ("low", "1 mA, low-power mode")):
-        source = f"schematic, operating point in the regulator, {where}"
-        put(f"gm1_{tag}", get(f"gm1_{tag}"), source)
-        put(f"ro1_{tag}", 1 / get(f"gds_a_{tag}"), source + ", OTA and injector at A")
-    put("ca", get("ca_full"), "schematic, device capacitances at A, 20 mA")
-    put("cd", get("cd_full"), "schematic, device capacitances at D, 20 mA")
-    for tag, where in (("full", "20 mA, full mode"), ("low", "1 mA, low-power mode")):
-        source = f"schematic, operating point in the regulator, {where}"
-        put(f"gmd_{tag}", get(f"gm3_{tag}") + get(f"gds_d_{tag}"), source)
-        put(f"itail_{tag}", get(f"itail_{tag}"), source)
-    for tag, where in (("full", "20 mA, full mode"), ("low", "1 mA, low-power mode")):
-        source = f"schematic, operating point in the regulator, {where}"
-        put(f"gm2_{tag}", get(f"gm2_{tag}"), source)
-        put(f"ro2_{tag}", 1 / get(f"gds_pg_{tag}"), source)
-        put(f"is2_{tag}", get(f"is2_{tag}"), source + ", M6 sink current")
-    put("sink_vin", get("gm6") * get("sink_bias_ripple") + get("gds6"),
-        "schematic, M6 g_m times the ripple of its bias gate per VIN at 100 kHz, plus its g_ds, 20 mA")
-    put("sink_vin_cap", get("gm6") * get("sink_bias_ripple_imag") / (2 * math.pi * FREQ),
-        "schematic, M6 g_m times the quadrature ripple of its bias gate per VIN, over omega, 100 kHz, 20 mA")
-    put("gmp", get("gmp"), "schematic, pass device in the regulator, 20 mA")
-    put("gdsp", get("gdsp"), "schematic, pass device in the regulator, 20 mA")
+        source = f"{core}, {where}"
+        put(f"gm1_{tag}", (into("tap", "d", tag) - into("tap", "a", tag)).real, source + ", TAP to d less TAP to a")
+        put(f"ro1_{tag}", 1 / (-into("a", "a", tag).real - 1 / rz), source + ", a less R_Z")
+        put(f"gmd_{tag}", -into("d", "d", tag).real, source + ", d")
+        put(f"gmm_{tag}", -into("d", "a", tag).real, source + ", d to a")
+        put(f"gtail_{tag}", into("a", "d", tag).real, source + ", a to d")
+        put(f"itail_{tag}", get(f"itail_{tag}"), source + ", input pair current")
+        put(f"gm2_{tag}", -into("a", "pg", tag).real, source + ", a to PG")
+        put(f"ro2_{tag}", -1 / into("pg", "pg", tag).real, source + ", PG")
+        put(f"is2_{tag}", get(f"is2_{tag}"), source + ", second-stage sink current")
+
+    # node capacitances and couplings
+    wires = {(first, second): coupling(first, second) for first in INNER for second in INNER
+             if first != second and (first, second) not in NAMED and (second, first) not in NAMED}
+    named = {pair: mutual(*pair) for pair in NAMED}
+    def rest(node):
+        return (own(node) - sum(value for (first, _), value in wires.items() if first == node)
+                - sum(value for pair, value in named.items() if node in pair))
+    supply = {node: into("vin", node) + (into("vin_cb", node) if node != "a" else 0)
+              for node in HELD}
+    cd, ca = rest("d"), rest("a")
+    put("cd", cd, f"{core}, d less its couplings, taken to VIN")
+    put("ca", ca, f"{core}, a less its couplings, taken to VIN")
+    for (first, second), value in wires.items():
+        put(f"c_{first}_{second}", value, f"{core}, charge on {first} per volt on {second}")
+    put("c_zc_vin", supply["zc"].imag / OMEGA, f"{core}, VIN to zc")
+    put("c_zc_vss", rest("zc") - supply["zc"].imag / OMEGA, f"{core}, zc less its couplings and VIN")
+    put("c_pg_vss", rest("pg"), f"{core}, PG less its couplings")
+    put("c_vout_vin", supply["vout"].imag / OMEGA, f"{core}, VIN to VOUT_CF")
+    put("c_vout_vss", rest("vout") - supply["vout"].imag / OMEGA, f"{core}, VOUT_CF less its couplings and VIN")
+
+    # supply current of the sinks: what VIN drives into each held node
+    # beyond the named elements that end on VIN
+    gmd, gmm, gtail = -into("d", "d").real, -into("d", "a").real, into("a", "d").real
+    ro1 = 1 / (-into("a", "a").real - 1 / rz)
+    gm2, ro2 = -into("a", "pg").real, -1 / into("pg", "pg").real
+    put("sink_vin_d", gmd - gtail - supply["d"].real, f"{core}, VIN to d")
+    put("sink_vin_cap_d", cd - supply["d"].imag / OMEGA, f"{core}, VIN to d")
+    put("sink_vin_a", gmm + 1 / ro1 - supply["a"].real, f"{core}, VIN to a")
+    put("sink_vin_cap_a", ca - supply["a"].imag / OMEGA, f"{core}, VIN to a")
+    put("sink_vin_pg", gm2 + 1 / ro2 - supply["pg"].real, f"{core}, VIN to PG")
+    put("sink_vin_cap_pg", -supply["pg"].imag / OMEGA, f"{core}, VIN to PG")
+    put("# vin_zc_real", supply["zc"].real, f"{core}, in-phase current of VIN into zc, left out")
+    put("# vin_vout_real", supply["vout"].real, f"{core}, in-phase current of VIN into VOUT_CF, left out")
+
+    # pass device
+    source = "schematic, pass device in the regulator, 20 mA"
+    put("gmp", get("gmp"), source)
+    put("gdsp", get("gdsp"), source)
     cgd = get("pass_cgd")
     put("cgs", get("pass_cgg") - cgd, "schematic, AC run of the pass device at its 20 mA bias")
     put("cgd", cgd, "schematic, AC run of the pass device at its 20 mA bias")
-    kp, vtp = pass_law(get("iop"))
-    put("kp", kp, "schematic, pass device DC sweep, 18 and 22 mA")
-    put("vtp", vtp, "schematic, pass device DC sweep, 18 and 22 mA")
-    put("iop", get("iop"), "schematic, pass device in the regulator")
+    kp, vtp = pass_law(get("level_vin_full"), get("iop"))
+    put("kp", kp, "schematic, pass device DC sweep, 0.9 and 1.1 times iop")
+    put("vtp", vtp, "schematic, pass device DC sweep, 0.9 and 1.1 times iop")
+    put("iop", get("iop"), source)
     return table
 
 
@@ -460,14 +523,14 @@ def write_parameters(table, path):
 # Model run
 # ---------------------------------------------------------------
 
-def model_run(params, cb_code, out_code):
+def model_run(params, vin, cb_code, out_code):
     binary = os.path.join(OUT, "psr_run")
     compile_step = subprocess.run(["iverilog", "-g2012", "-o", binary, "model/ldo.sv", "model/psr_run.sv"],
                                   capture_output=True, text=True)
     if compile_step.returncode != 0:
         print(compile_step.stdout + compile_step.stderr)
         fail("iverilog did not compile the model")
-    run = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+vin={VDD}", f"+iload={ILOAD}",
+    run = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+vin={vin:.6f}", f"+iload={ILOAD}",
                           "+mode=1", f"+trim_out={out_code}", f"+trim_cb={cb_code}", f"+freq={FREQ:g}"],
                          cwd=OUT, capture_output=True, text=True)
     with open(os.path.join(OUT, "model.log"), "w") as handle:
@@ -493,25 +556,32 @@ transistors = transistor_run()
 cb_code, out_code, transistor_psr, transistor_vout = need(
     transistors, "trim_cb_code", "trim_out_code", "transistor_psr_db", "transistor_vout_v")
 cb_code, out_code = int(round(cb_code)), int(round(out_code))
+need(transistors, *[f"level_{name}_{tag}" for name in ["vin", "tap"] + HELD for tag in ("full", "low")])
 
-blocks = block_run(cb_code, out_code)
-pass_vg, schematic_vout = need(blocks, "pass_vg", "schematic_vout_v")
-blocks.update(probe_run(pass_vg, schematic_vout))
-table = parameters(blocks, cb_code)
+values = dict(transistors)
+values.update(core_run(transistors, cb_code, out_code))
+# The core must carry no DC current into a held node, or it does not sit
+# at the regulator's operating point.
+for tag in ("full", "low"):
+    for node in HELD:
+        current = need(values, f"hold_current_{tag}_{node}")[0]
+        if current > 10e-9:
+            fail(f"the held core draws {current:.3g} A at {node}, {tag}, off the regulator's point")
+vin_node = values["level_vin_full"]
+values.update(probe_run(vin_node, values["level_pg_full"], transistor_vout))
+table = parameters(values, cb_code)
 params = os.path.join(OUT, "model_params.txt")
 write_parameters(table, params)
 
-model_psr, model_vout = model_run(params, cb_code, out_code)
+model_psr, model_vout = model_run(params, vin_node, cb_code, out_code)
 
 print(f"# codes from the trim on the extracted core: C_B {cb_code}, output {out_code}")
 for name, value, source in table:
     print(f"# parameter {name:<18} {value:.6e}  ({source})")
-print(f"# model_psr_db, model_vout_v: the model with the parameters above")
+print(f"# model_psr_db, model_vout_v: the model with the parameters above, at VIN {vin_node:.4f} V")
 print(f"# transistor_psr_db, transistor_vout_v: the whole regulator, extracted core")
-print(f"# schematic_psr_db: the whole regulator, leaf schematics, for reference")
 print(f"model_psr_db = {model_psr:.4f}")
 print(f"model_vout_v = {model_vout:.5f}")
 print(f"transistor_psr_db = {transistor_psr:.4f}")
 print(f"transistor_vout_v = {transistor_vout:.5f}")
-print(f"schematic_psr_db = {need(blocks, 'schematic_psr_db')[0]:.4f}")
 print(f"psr_error_db = {abs(model_psr - transistor_psr):.4f}")

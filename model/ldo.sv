@@ -13,6 +13,91 @@ module ldo #(parameter real DT = 1e-10) (
 );
 
   // ---------------------------------------------------------------
+  // Nodes
+  // ---------------------------------------------------------------
+  // VIN and VSS are driven. d, a and zc sit one PMOS gate voltage below
+  // VIN and are held as deviations from their balanced levels, referred
+  // to VIN. PG and VOUT are held as node voltages.
+
+  localparam int VIN_NODE = 0, VSS_NODE = 1, D_NODE = 2, A_NODE = 3, ZC_NODE = 4,
+                 PG_NODE = 5, VOUT_NODE = 6;
+
+  localparam int D = 0, A = 1, Z = 2, G = 3, O = 4, J = 5, N = 6;
+
+  // state of each node, -1 for a driven one
+  function automatic int node_state(int node);
+    case (node)
+      D_NODE:    return D;
+      A_NODE:    return A;
+      ZC_NODE:   return Z;
+      PG_NODE:   return G;
+      VOUT_NODE: return O;
+      default:   return -1;
+    endcase
+  endfunction
+
+  // 1 for a node held against VIN, 0 for one held against VSS
+  function automatic real node_rides(int node);
+    return (node == VSS_NODE || node == PG_NODE || node == VOUT_NODE) ? 0.0 : 1.0;
+  endfunction
+
+  function automatic string node_name(int node);
+    case (node)
+      VIN_NODE:  return "vin";
+      VSS_NODE:  return "vss";
+      D_NODE:    return "d";
+      A_NODE:    return "a";
+      ZC_NODE:   return "zc";
+      PG_NODE:   return "pg";
+      default:   return "vout";
+    endcase
+  endfunction
+
+  // couplings of the core beyond its named capacitors
+  // c_X_Y is the charge on X per volt on Y. Between two of the model's
+  // nodes both directions are given, because the MOS transcapacitances
+  // are not reciprocal (M5 couples a into PG about nine times as
+  // strongly as PG into a). Capacitance of d and a to VSS and of PG to
+  // VIN cannot be told apart from the sinks' supply current in the
+  // core's admittances, so the sink terms carry it and those pairs have
+  // no entry.
+  int wire_first [$];
+  int wire_second [$];
+
+  task automatic add_wire(input int first, input int second);
+    wire_first.push_back(first);
+    wire_second.push_back(second);
+  endtask
+
+  // the nodes of C_F and of C_C
+  function automatic bit named_pair(int first, int second);
+    return (first == D_NODE  && second == VOUT_NODE) || (first == VOUT_NODE && second == D_NODE) ||
+           (first == ZC_NODE && second == PG_NODE)   || (first == PG_NODE   && second == ZC_NODE);
+  endfunction
+
+  // every ordered pair of d, a, zc, PG and VOUT but those of C_F and
+  // C_C, then the rails
+  task automatic declare_wires;
+    for (int first = D_NODE; first <= VOUT_NODE; first++)
+      for (int second = D_NODE; second <= VOUT_NODE; second++)
+        if (first != second && !named_pair(first, second))
+          add_wire(first, second);
+    add_wire(ZC_NODE,   VIN_NODE);
+    add_wire(ZC_NODE,   VSS_NODE);
+    add_wire(PG_NODE,   VSS_NODE);
+    add_wire(VOUT_NODE, VIN_NODE);
+    add_wire(VOUT_NODE, VSS_NODE);
+  endtask
+
+  // A coupling between two of the model's nodes may read negative: the
+  // R_Z line's distributed capacitance gives a to zc a small negative
+  // one, and the MOS transcapacitances add to others. A capacitance to
+  // VIN or VSS must not be negative.
+  function automatic bit wire_may_be_negative(int index);
+    return node_state(wire_first[index]) >= 0 && node_state(wire_second[index]) >= 0;
+  endfunction
+
+  // ---------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------
 
@@ -29,13 +114,18 @@ module ldo #(parameter real DT = 1e-10) (
   real ro1_full,   ro1_low;
   real ca, cd;
   real gmd_full,   gmd_low;
+  real gmm_full,   gmm_low;
+  real gtail_full, gtail_low;
   real itail_full, itail_low;
   real gm2_full,   gm2_low;
   real ro2_full,   ro2_low;
   real is2_full,   is2_low;
-  real sink_vin, sink_vin_cap;
+  real sink_vin_d, sink_vin_cap_d;
+  real sink_vin_a, sink_vin_cap_a;
+  real sink_vin_pg, sink_vin_cap_pg;
   real gmp, gdsp, cgs, cgd;
   real kp, vtp, iop;
+  real wire_cap [$];
 
   // derived
   real lambda;    // 1/V, pass output conductance per amp
@@ -49,6 +139,10 @@ module ldo #(parameter real DT = 1e-10) (
 
   function automatic real param(string name);
     return param_value[param_index(name)];
+  endfunction
+
+  function automatic string wire_name(int first, int second);
+    return $sformatf("c_%s_%s", node_name(first), node_name(second));
   endfunction
 
   function automatic bit is_number(string text);
@@ -74,14 +168,19 @@ module ldo #(parameter real DT = 1e-10) (
   task automatic declare_names;
     param_name = '{"vref", "injector_gain", "injector_tau", "cf", "cc", "rz", "cout",
                    "gm1_full", "gm1_low", "ro1_full", "ro1_low", "ca", "cd",
-                   "gmd_full", "gmd_low", "itail_full", "itail_low",
+                   "gmd_full", "gmd_low", "gmm_full", "gmm_low", "gtail_full", "gtail_low",
+                   "itail_full", "itail_low",
                    "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low",
-                   "sink_vin", "sink_vin_cap",
+                   "sink_vin_d", "sink_vin_cap_d", "sink_vin_a", "sink_vin_cap_a",
+                   "sink_vin_pg", "sink_vin_cap_pg",
                    "gmp", "gdsp", "cgs", "cgd", "kp", "vtp", "iop"};
     for (int code = 0; code < 16; code++)
       param_name.push_back($sformatf("divider_ratio_%0d", code));
     for (int code = 0; code < 8; code++)
       param_name.push_back($sformatf("cb_%0d", code));
+    declare_wires();
+    for (int i = 0; i < wire_first.size(); i++)
+      param_name.push_back(wire_name(wire_first[i], wire_second[i]));
     for (int i = 0; i < param_name.size(); i++) begin
       param_value.push_back(0.0);
       param_seen.push_back(0);
@@ -92,6 +191,7 @@ module ldo #(parameter real DT = 1e-10) (
     string file, line, name, text, extra;
     int    fd, fields, index, hash, line_number;
     real   value;
+    bit    negative_wire;
 
     declare_names();
     if (!$value$plusargs("params=%s", file))
@@ -130,49 +230,65 @@ module ldo #(parameter real DT = 1e-10) (
       if (!param_seen[i])
         $fatal(1, "ldo: %s lacks parameter %s", file, param_name[i]);
 
-    vref          = param("vref");
-    injector_gain = param("injector_gain");
-    injector_tau  = param("injector_tau");
-    cf            = param("cf");
-    cc            = param("cc");
-    rz            = param("rz");
-    cout          = param("cout");
-    gm1_full      = param("gm1_full");
-    gm1_low       = param("gm1_low");
-    ro1_full      = param("ro1_full");
-    ro1_low       = param("ro1_low");
-    ca            = param("ca");
-    cd            = param("cd");
-    gmd_full      = param("gmd_full");
-    gmd_low       = param("gmd_low");
-    itail_full    = param("itail_full");
-    itail_low     = param("itail_low");
-    gm2_full      = param("gm2_full");
-    gm2_low       = param("gm2_low");
-    ro2_full      = param("ro2_full");
-    ro2_low       = param("ro2_low");
-    is2_full      = param("is2_full");
-    is2_low       = param("is2_low");
-    sink_vin      = param("sink_vin");
-    sink_vin_cap  = param("sink_vin_cap");
-    gmp           = param("gmp");
-    gdsp          = param("gdsp");
-    cgs           = param("cgs");
-    cgd           = param("cgd");
-    kp            = param("kp");
-    vtp           = param("vtp");
-    iop           = param("iop");
+    vref            = param("vref");
+    injector_gain   = param("injector_gain");
+    injector_tau    = param("injector_tau");
+    cf              = param("cf");
+    cc              = param("cc");
+    rz              = param("rz");
+    cout            = param("cout");
+    gm1_full        = param("gm1_full");
+    gm1_low         = param("gm1_low");
+    ro1_full        = param("ro1_full");
+    ro1_low         = param("ro1_low");
+    ca              = param("ca");
+    cd              = param("cd");
+    gmd_full        = param("gmd_full");
+    gmd_low         = param("gmd_low");
+    gmm_full        = param("gmm_full");
+    gmm_low         = param("gmm_low");
+    gtail_full      = param("gtail_full");
+    gtail_low       = param("gtail_low");
+    itail_full      = param("itail_full");
+    itail_low       = param("itail_low");
+    gm2_full        = param("gm2_full");
+    gm2_low         = param("gm2_low");
+    ro2_full        = param("ro2_full");
+    ro2_low         = param("ro2_low");
+    is2_full        = param("is2_full");
+    is2_low         = param("is2_low");
+    sink_vin_d      = param("sink_vin_d");
+    sink_vin_cap_d  = param("sink_vin_cap_d");
+    sink_vin_a      = param("sink_vin_a");
+    sink_vin_cap_a  = param("sink_vin_cap_a");
+    sink_vin_pg     = param("sink_vin_pg");
+    sink_vin_cap_pg = param("sink_vin_cap_pg");
+    gmp             = param("gmp");
+    gdsp            = param("gdsp");
+    cgs             = param("cgs");
+    cgd             = param("cgd");
+    kp              = param("kp");
+    vtp             = param("vtp");
+    iop             = param("iop");
     for (int code = 0; code < 16; code++)
       divider_ratio[code] = param($sformatf("divider_ratio_%0d", code));
     for (int code = 0; code < 8; code++)
       cb[code] = param($sformatf("cb_%0d", code));
+    negative_wire = 0;
+    for (int i = 0; i < wire_first.size(); i++) begin
+      wire_cap.push_back(param(wire_name(wire_first[i], wire_second[i])));
+      if (wire_cap[i] < 0 && !wire_may_be_negative(i)) negative_wire = 1;
+    end
 
     // These divide the node equations, so a zero would give NaN later.
     if (cf <= 0 || cc <= 0 || rz <= 0 || cout <= 0 || ca <= 0 || cd <= 0 ||
         ro1_full <= 0 || ro1_low <= 0 || ro2_full <= 0 || ro2_low <= 0 ||
         itail_full <= 0 || itail_low <= 0 || is2_full <= 0 || is2_low <= 0 ||
-        kp <= 0 || iop <= 0 || gmd_full <= 0 || gmd_low <= 0 || injector_tau <= 0)
-      $fatal(1, "ldo: %s: capacitances, resistances, currents, kp, gmd and injector_tau must be positive", file);
+        kp <= 0 || iop <= 0 || gmd_full <= 0 || gmd_low <= 0 ||
+        gmm_full <= 0 || gmm_low <= 0 || injector_tau <= 0)
+      $fatal(1, "ldo: %s: capacitances, resistances, currents, kp, gmd, gmm and injector_tau must be positive", file);
+    if (negative_wire)
+      $fatal(1, "ldo: %s: a c_X_Y capacitance to VIN or VSS is negative", file);
 
     lambda = gdsp / iop;
     vsg_op = vtp + $sqrt(2.0 * iop / kp);
@@ -187,31 +303,20 @@ module ldo #(parameter real DT = 1e-10) (
   // ---------------------------------------------------------------
   // Node equations
   // ---------------------------------------------------------------
-  // States: xd = v(d) - VIN, xa = v(a) - VIN (both zero at balance),
-  // vc across C_C (PG minus zc), v(PG), v(VOUT) and the injector's
-  // current into a. The system is
-  // mass * dx/dt = net_current(x) + drive * dVIN/dt.
-  // The second stage's sink grows by sink_vin per volt of VIN above its
-  // level at the DC operating point, for its bias follows VIN and its
-  // drain conductance returns to VSS. Part of the bias ripple is in
-  // quadrature with VIN (the mode-change filter), and sink_vin_cap
-  // carries it as a current per dVIN/dt.
-  // The injector current lags N C_B dVIN/dt by injector_tau, the pole
-  // of the bank's CGS node and the injector mirror. Without it the
-  // cancellation of C_F is exact in phase, and the rejection at the best
-  // C_B code is far deeper than the circuit's.
-
-  localparam int D = 0, A = 1, C = 2, G = 3, O = 4, J = 5, N = 6;
+  // mass * dx/dt = net_current(x) + drive * dVIN/dt, one row a node and
+  // one for the injector current. The passive branches are stamped into
+  // mass, drive and conductance, the devices are written out in evaluate.
 
   real state [N];
   real mass [N*N];
+  real conductance [N*N];
   real jacobian [N*N];
   real net_current [N];
   real drive [N];
   real matrix [N*N];
   real rhs [N];
 
-  real gm1, ro1, gmd, itail, gm2, ro2, is2;
+  real gm1, ro1, gmd, gmm, gtail, itail, gm2, ro2, is2;
   real beta, injection;
 
   real vin_last;
@@ -223,6 +328,8 @@ module ldo #(parameter real DT = 1e-10) (
     gm1       = mode ? gm1_full   : gm1_low;
     ro1       = mode ? ro1_full   : ro1_low;
     gmd       = mode ? gmd_full   : gmd_low;
+    gmm       = mode ? gmm_full   : gmm_low;
+    gtail     = mode ? gtail_full : gtail_low;
     itail     = mode ? itail_full : itail_low;
     gm2       = mode ? gm2_full   : gm2_low;
     ro2       = mode ? ro2_full   : ro2_low;
@@ -231,24 +338,72 @@ module ldo #(parameter real DT = 1e-10) (
     injection = injector_gain * cb[trim_cb];
   endtask
 
-  task automatic fill_mass;
-    mass[N*D + D] = cd + cf;
-    mass[N*D + O] = -cf;
-    mass[N*A + A] = ca;
-    mass[N*C + C] = cc;
-    mass[N*G + G] = cgs + cgd;
-    mass[N*G + O] = -cgd;
-    mass[N*O + O] = cout + cf + cgd;
-    mass[N*O + D] = -cf;
-    mass[N*O + G] = -cgd;
-    mass[N*J + J] = injector_tau;
+  // charge on one node per volt on another
+  task automatic coupling(input int first, input int second, input real value);
+    int p, q;
+    p = node_state(first);
+    q = node_state(second);
+    if (p < 0) return;
+    mass[N*p + p] += value;
+    if (q >= 0) mass[N*p + q] -= value;
+    drive[p] -= value * (node_rides(first) - node_rides(second));
+  endtask
 
-    drive[D] = -cf;
-    drive[A] = 0.0;
+  // capacitor between two nodes
+  task automatic capacitor(input int first, input int second, input real value);
+    coupling(first, second, value);
+    coupling(second, first, value);
+  endtask
+
+  // resistor between two nodes that ride the same rail
+  // Nodes on different rails would need their DC levels, which the model
+  // does not hold, so such a resistor stops the run.
+  task automatic resistor(input int first, input int second, input real value);
+    int p, q;
+    if (node_rides(first) != node_rides(second))
+      $fatal(1, "ldo: resistor between %s and %s, which ride different rails",
+             node_name(first), node_name(second));
+    p = node_state(first);
+    q = node_state(second);
+    if (p >= 0) begin
+      conductance[N*p + p] += 1.0 / value;
+      if (q >= 0) conductance[N*p + q] -= 1.0 / value;
+    end
+    if (q >= 0) begin
+      conductance[N*q + q] += 1.0 / value;
+      if (p >= 0) conductance[N*q + p] -= 1.0 / value;
+    end
+  endtask
+
+  task automatic build_network;
+    for (int i = 0; i < N*N; i++) begin
+      mass[i] = 0.0;
+      conductance[i] = 0.0;
+    end
+    for (int i = 0; i < N; i++) drive[i] = 0.0;
+
+    // devices
+    capacitor(D_NODE,    VIN_NODE,  cd);
+    capacitor(A_NODE,    VIN_NODE,  ca);
+    capacitor(D_NODE,    VOUT_NODE, cf);
+    capacitor(PG_NODE,   ZC_NODE,   cc);
+    resistor (ZC_NODE,   A_NODE,    rz);
+    capacitor(PG_NODE,   VIN_NODE,  cgs);
+    capacitor(PG_NODE,   VOUT_NODE, cgd);
+    capacitor(VOUT_NODE, VSS_NODE,  cout);
+
+    // couplings of the core
+    for (int i = 0; i < wire_first.size(); i++)
+      coupling(wire_first[i], wire_second[i], wire_cap[i]);
+
+    // injector lag
+    mass[N*J + J] = injector_tau;
     drive[J] = -injection;
-    drive[C] = 0.0;
-    drive[G] = cgs - sink_vin_cap;
-    drive[O] = cf;
+
+    // supply current of the sinks, quadrature part
+    drive[D] -= sink_vin_cap_d;
+    drive[A] -= sink_vin_cap_a;
+    drive[G] -= sink_vin_cap_pg;
   endtask
 
   // pass current law
@@ -276,27 +431,32 @@ module ldo #(parameter real DT = 1e-10) (
 
   // right-hand side and its Jacobian
   task evaluate(input real vin_now, input real iload_now);
-    real x_d, x_a, v_c, v_g, v_o, i_j;
+    real x_d, x_a, v_g, v_o, i_j, supply;
     real diff_arg, diff_tanh, diff_half, d_diff_dvo;
-    real i_rz;
     real s2_arg, s2_tanh, i_s2, slope_s2;
     real i_pass, di_dvsg, di_dvsd;
 
     x_d = state[D];
     x_a = state[A];
-    v_c = state[C];
     v_g = state[G];
     v_o = state[O];
     i_j = state[J];
+    supply = vin_now - vin_bias;
+
+    // linear branches
+    for (int i = 0; i < N; i++) begin
+      net_current[i] = 0.0;
+      for (int j = 0; j < N; j++) begin
+        net_current[i] -= conductance[N*i + j] * state[j];
+        jacobian[N*i + j] = -conductance[N*i + j];
+      end
+    end
 
     // OTA pair, tail-limited
     diff_arg   = gm1 * (vref - beta * v_o) / itail;
     diff_tanh  = $tanh(diff_arg);
     diff_half  = 0.5 * itail * diff_tanh;
     d_diff_dvo = -0.5 * gm1 * beta * (1.0 - diff_tanh * diff_tanh);
-
-    // R_Z, a to zc
-    i_rz = (x_a + vin_now - v_g + v_c) / rz;
 
     // second stage, current-limited
     s2_arg   = (-gm2 * x_a - (v_g - vin_now + vsg_op) / ro2) / is2;
@@ -306,35 +466,34 @@ module ldo #(parameter real DT = 1e-10) (
 
     pass_current(vin_now - v_g, vin_now - v_o, i_pass, di_dvsg, di_dvsd);
 
-    net_current[D] = -gmd * x_d - diff_half;
-    net_current[A] = -gmd * x_d + diff_half - x_a / ro1 - i_rz + i_j;
-    net_current[C] = -i_rz;
-    net_current[G] = i_s2 + i_rz - sink_vin * (vin_now - vin_bias);
-    net_current[O] = i_pass - iload_now;
-    net_current[J] = -i_j;
+    // node d: mirror diode, pair half, the pair's tail, sinks
+    // A rise at a takes current from the pair's a side and, through the
+    // common tail, hands part of it back on the d side.
+    net_current[D] += -gmd * x_d - diff_half + gtail * x_a - sink_vin_d * supply;
+    jacobian[N*D + D] += -gmd;
+    jacobian[N*D + A] +=  gtail;
+    jacobian[N*D + O] += -d_diff_dvo;
 
-    jacobian[N*D + D] = -gmd;
-    jacobian[N*D + O] = -d_diff_dvo;
+    // node a: mirror output, pair half, output resistance, injector, sinks
+    net_current[A] += -gmm * x_d + diff_half - x_a / ro1 + i_j - sink_vin_a * supply;
+    jacobian[N*A + D] += -gmm;
+    jacobian[N*A + A] += -1.0 / ro1;
+    jacobian[N*A + O] +=  d_diff_dvo;
+    jacobian[N*A + J] +=  1.0;
 
-    jacobian[N*A + D] = -gmd;
-    jacobian[N*A + A] = -1.0 / ro1 - 1.0 / rz;
-    jacobian[N*A + C] = -1.0 / rz;
-    jacobian[N*A + G] =  1.0 / rz;
-    jacobian[N*A + O] =  d_diff_dvo;
-    jacobian[N*A + J] =  1.0;
+    // PG: second stage and its sink's supply current
+    net_current[G] += i_s2 - sink_vin_pg * supply;
+    jacobian[N*G + A] += -gm2 * slope_s2;
+    jacobian[N*G + G] += -slope_s2 / ro2;
 
-    jacobian[N*C + A] = -1.0 / rz;
-    jacobian[N*C + C] = -1.0 / rz;
-    jacobian[N*C + G] =  1.0 / rz;
+    // VOUT: pass device and load
+    net_current[O] += i_pass - iload_now;
+    jacobian[N*O + G] += -di_dvsg;
+    jacobian[N*O + O] += -di_dvsd;
 
-    jacobian[N*G + A] = -gm2 * slope_s2 + 1.0 / rz;
-    jacobian[N*G + C] =  1.0 / rz;
-    jacobian[N*G + G] = -slope_s2 / ro2 - 1.0 / rz;
-
-    jacobian[N*O + G] = -di_dvsg;
-    jacobian[N*O + O] = -di_dvsd;
-
-    jacobian[N*J + J] = -1.0;
+    // injector
+    net_current[J] += -i_j;
+    jacobian[N*J + J] += -1.0;
   endtask
 
   // Gaussian elimination with partial pivoting, matrix * rhs' = rhs
@@ -397,8 +556,8 @@ module ldo #(parameter real DT = 1e-10) (
     state[G] = vin - vtp - $sqrt(2.0 * (iload > 0.0 ? iload : 0.0) / kp);
     state[A] = 0.0;
     state[D] = 0.0;
+    state[Z] = 0.0;
     state[J] = 0.0;
-    state[C] = state[G] - vin;
     step = 1e-9;
     for (int i = 0; i < 200; i++) begin
       advance(step, 1.0, vin, vin, iload);
@@ -418,10 +577,6 @@ module ldo #(parameter real DT = 1e-10) (
   initial begin
     vout = 0.0;
     pg   = 0.0;
-    for (int i = 0; i < N*N; i++) begin
-      mass[i] = 0.0;
-      jacobian[i] = 0.0;
-    end
     read_parameters();
 
     forever begin
@@ -430,7 +585,7 @@ module ldo #(parameter real DT = 1e-10) (
         $fatal(1, "ldo: en, mode, trim_out or trim_cb unknown at %t", $realtime);
       if ({mode, trim_out, trim_cb} !== controls_last) begin
         select_operating_values();
-        fill_mass();
+        build_network();
         controls_last = {mode, trim_out, trim_cb};
       end
 
@@ -438,10 +593,10 @@ module ldo #(parameter real DT = 1e-10) (
         // off: PG pulled to VIN, load discharges VOUT
         state[D] = 0.0;
         state[A] = 0.0;
+        state[Z] = 0.0;
         state[G] = vin;
-        state[C] = 0.0;
         state[J] = 0.0;
-        state[O] -= iload * DT / (cout + cf + cgd);
+        state[O] -= iload * DT / mass[N*O + O];
         if (state[O] < 0.0) state[O] = 0.0;
         settled = 1;
       end else if (!settled) begin

@@ -11,6 +11,7 @@ module psr_run;
   localparam real SETTLE_DC   = 5e-6;
   localparam real SETTLE_SINE = 10e-6;
   localparam real WINDOW      = 10e-6;
+  localparam real RESIDUAL    = 0.1;
 
   real        vin, iload, vout, pg;
   logic       en, mode;
@@ -31,8 +32,8 @@ module psr_run;
   int  cb_code   = 4;
 
   real t_start, t_measure, t_end, phase;
-  real sum_v, sum_cos, sum_sin, sum_v_cos, sum_v_sin, v_min, v_max;
-  real mean, real_part, imag_part, amplitude, psr_db;
+  real sum_v, sum_v2, sum_cos, sum_sin, sum_v_cos, sum_v_sin, v_min, v_max;
+  real level, ripple, offset, mean, real_part, imag_part, amplitude, residual, psr_db;
   int  samples, periods_settle, periods_window, steps_dc;
 
   initial begin
@@ -73,18 +74,24 @@ module psr_run;
     t_end     = t_measure + periods_window / freq;
 
     #(0.5 * DT * 1e9);
-    sum_v = 0.0; sum_cos = 0.0; sum_sin = 0.0; sum_v_cos = 0.0; sum_v_sin = 0.0;
+    sum_v = 0.0; sum_v2 = 0.0; sum_cos = 0.0; sum_sin = 0.0; sum_v_cos = 0.0; sum_v_sin = 0.0;
     v_min = vout; v_max = vout;
+
+    // The sums are taken about the level before the sine, because the
+    // square of VOUT itself would lose a ripple of microvolts to rounding.
+    level = vout;
     samples = 0;
     while ($realtime * 1e-9 < t_end - 0.25 * DT) begin
       phase = 2.0 * PI * freq * ($realtime * 1e-9 - t_start);
       vin = vin_dc + amp * $sin(phase);
       if ($realtime * 1e-9 >= t_measure - 0.25 * DT) begin
-        sum_v     += vout;
+        ripple     = vout - level;
+        sum_v     += ripple;
+        sum_v2    += ripple * ripple;
         sum_cos   += $cos(phase);
         sum_sin   += $sin(phase);
-        sum_v_cos += vout * $cos(phase);
-        sum_v_sin += vout * $sin(phase);
+        sum_v_cos += ripple * $cos(phase);
+        sum_v_sin += ripple * $sin(phase);
         if (vout < v_min) v_min = vout;
         if (vout > v_max) v_max = vout;
         samples++;
@@ -92,14 +99,23 @@ module psr_run;
       #(DT * 1e9);
     end
 
-    mean      = sum_v / samples;
-    real_part = sum_v_cos - mean * sum_cos;
-    imag_part = sum_v_sin - mean * sum_sin;
+    offset    = sum_v / samples;
+    real_part = sum_v_cos - offset * sum_cos;
+    imag_part = sum_v_sin - offset * sum_sin;
     amplitude = 2.0 * $sqrt(real_part * real_part + imag_part * imag_part) / samples;
+    mean      = level + offset;
     psr_db    = 20.0 * $log10(amplitude / amp);
+
+    // What is left of VOUT besides its mean and the sine at freq, as a
+    // share of that sine. An oscillation of the model or a transient that
+    // has not died out shows here, and the figure would not be a rejection.
+    residual = sum_v2 / samples - offset * offset - 0.5 * amplitude * amplitude;
+    residual = $sqrt(residual > 0.0 ? residual : 0.0) / (amplitude / $sqrt(2.0));
 
     if (!(v_min > 0.5 && v_max < 1.5))
       $fatal(1, "psr_run: model did not settle, VOUT %g to %g V during the window", v_min, v_max);
+    if (residual > RESIDUAL)
+      $fatal(1, "psr_run: model did not settle, %.3g of VOUT is not at %g Hz", residual, freq);
 
     $display("model_psr_db = %.3f", psr_db);
     $display("model_vout_v = %.6f", mean);

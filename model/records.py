@@ -30,6 +30,7 @@ SWEEP_FREQUENCIES = [mantissa * 10.0 ** exponent
                      for exponent in range(1, 8) for mantissa in (1, 2, 5)] + [1e8]
 CHECK_FREQUENCIES = [1e5, 1e6]
 CHECK_LIMIT_DB    = 0.1
+SWEEP_AMPLITUDE   = 0.1e-3
 CB_CODES          = range(8)
 WORKERS           = {1: "one run", 2: "two runs"}
 LOAD_LOW          = 50e-6
@@ -152,9 +153,10 @@ def run_all(jobs, workers):
     return jobs
 
 
-def psr_job(params, vin, freq, code, step):
+def psr_job(params, vin, freq, code, step, amp=10e-3):
     return {"top": "psr_run", "step": step, "params": params,
-            "args": {"vin": vin, "iload": 20e-3, "mode": 1, "trim_cb": code, "freq": freq},
+            "args": {"vin": vin, "iload": 20e-3, "mode": 1, "trim_cb": code, "freq": freq,
+                     "amp": amp},
             "expect": ["model_psr_db", "model_vout_v"],
             "vin": vin, "freq": freq, "code": code}
 
@@ -172,9 +174,9 @@ def sweep_step(freq):
 
 def record_sweep(run, corners, supplies, corner):
     files = {vin: parameter_file(run, corner, vin) for vin in supplies}
-    jobs = [psr_job(files[vin], vin, freq, code, sweep_step(freq))
+    jobs = [psr_job(files[vin], vin, freq, code, sweep_step(freq), SWEEP_AMPLITUDE)
             for vin in supplies for freq in SWEEP_FREQUENCIES for code in CB_CODES]
-    jobs += [psr_job(files[vin], vin, freq, code, BASE_STEP)
+    jobs += [psr_job(files[vin], vin, freq, code, BASE_STEP, SWEEP_AMPLITUDE)
              for vin in supplies for freq in CHECK_FREQUENCIES for code in CB_CODES]
     return {"corner": corner, "files": {f"{corner}_vdd_{vin}": files[vin] for vin in supplies},
             "jobs": jobs}
@@ -278,8 +280,11 @@ def sweep_section(number, record, failures):
     corner = record["corner"]
     lines = heading(f"{number}. {TITLES['sweep']}", "-")
     lines += paragraph(
-        "The rejection is 20 log10 of the VOUT amplitude over a 10 mV supply sine, taken "
-        f"by psr_run in full mode at 20 mA and output code 8. The parameter file of corner "
+        f"The rejection is 20 log10 of the VOUT amplitude over a {SWEEP_AMPLITUDE * 1e3:g} mV "
+        "supply sine, taken by psr_run in full mode at 20 mA and output code 8. The model's gate "
+        "loop peaks by more than 50 dB near 27 MHz at VIN 2.0 V, and a 10 mV sine drove it "
+        "beyond its limits at 20 MHz, so the sweep uses this small sine throughout. "
+        f"The parameter file of corner "
         f"{corner} at each VIN is used at that VIN. A step of 0.5 ns would need 2e8 steps "
         "for one period at 10 Hz, so the step is scaled to the frequency. Up to 1 MHz it is "
         "a thousandth of the period and above 1 MHz a hundredth. The model can take such "

@@ -156,8 +156,8 @@ sign-off corners, both on the leaf schematics and outside CI (about
 The real-number model of the regulator (model/ldo.sv, described in
 doc/model.rst) runs in Icarus. `make model-test` runs its self-checking
 testbench and is part of `make test`. The model bench of
-signoff/ldo.toml takes the model's parameters from block runs at each
-corner and compares its rejection with the transistors' (row
+signoff/ldo.toml takes the model's parameters from the extracted core at
+each corner and compares its rejection with the transistors' (row
 model_psr). The records too long for CI run on the model from a named
 model run:
 

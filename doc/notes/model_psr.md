@@ -76,4 +76,51 @@ With attempt 4, node a of the model lies within 0.0003 of the schematic at all s
 
 ## 6. After the doubled mirror boost
 
-The clean-clone CI run of 2026-12-23 15:34 UTC, on the circuit with the mirror boost doubled (load-step undershoot) and the EN clamps of the disabled core, reads an error of 4.44 dB at fast_hot and 1.6 V (model -35.48 dB, extracted regulator -39.92 dB), 2.16 dB at fast_hot 2.0 V, 2.98 / 2.29 dB at tt and 0.79 / 0.42 dB at slow_cold. The model is now shallower than the transistors, where attempt 4 had left it within 0.55 dB. The boost sinks' supply current into nodes a and d, which the model leaves out (section 5), grows with the boost current; whether it accounts for the new error was not traced. The row has four recorded attempts and stays pending with this figure.
+The clean-clone CI run of 2026-12-23 15:34 UTC, on the circuit with the mirror boost doubled (load-step undershoot) and the EN clamps of the disabled core, reads an error of 4.44 dB at fast_hot and 1.6 V (model -35.48 dB, extracted regulator -39.92 dB), 2.16 dB at fast_hot 2.0 V, 2.98 / 2.29 dB at tt and 0.79 / 0.42 dB at slow_cold. The model is now shallower than the transistors, where attempt 4 had left it within 0.55 dB. The boost sinks' supply current into nodes a and d, which the model left out (section 5), grows with the boost current. Section 7 traces the error to it.
+
+## 7. Parameters from the extracted core
+
+### 7.1 Failure
+
+On the circuit of the clean-clone CI run of 16:08 UTC, merged with C_F's plate brought out as VOUT_CF, `signoff sim signoff/ldo.toml model --corner fast_hot --samples 0 -j 1` on 2026-12-23 read 4.44 dB at VIN 1.6 V (model -35.48 dB, extracted regulator -39.92 dB, schematic regulator -43.32 dB) and 2.16 dB at 2.0 V. The trim chose C_B code 3 and output code 9.
+
+### 7.2 Cause
+
+The node transfers from VIN at 100 kHz at fast_hot, 1.6 V and the trimmed codes are given below. The model's come from its equations solved with the run's parameter file, the regulators' from copies of the bench's decks run with ngspice outside sign-off on 2026-12-23.
+
+| Node | Model of attempt 4 | Extracted regulator | Schematic regulator |
+|---|---|---|---|
+| VOUT | -0.0031 + 0.0165j | -0.0095 + 0.0033j | -0.0059 + 0.0035j |
+| PG | 1.0471 - 0.0008j | 1.0475 - 0.0001j | 1.0473 - 0.0001j |
+| node a | 0.8829 - 0.0417j | 0.8269 - 0.0576j | 0.8829 - 0.0419j |
+| node d | 0.9981 - 0.0232j | 0.7945 - 0.0895j | 0.8611 - 0.0710j |
+| IB_BST | not modelled | 0.305 + 0.105j | 0.202 + 0.075j |
+| IB_S2 | 0.088 + 0.032j (schematic) | 0.134 + 0.045j | 0.088 + 0.032j |
+
+The model's node d follows VIN, while in the circuit it carries only 0.79 (extracted) or 0.86 (schematic) of the ripple. The bias IB_BST of the boost sinks and IB_OTA of the tail follow VIN, so the sinks at d and a draw a current in step with the supply. With the core's nodes held at their levels, VIN draws 12.35 uA per volt in phase and 4.2 uA per volt in quadrature from node d, and the same from node a (extracted core, fast_hot, 1.6 V). At a the mirror returns the d share, so node a hardly moves. At d the current flows through the mirror diode (g_md 60.7 uS) and lowers the ripple of d by about a fifth. C_F then draws a fifth less supply current, and the trim settles on a smaller C_B code. The model lacked this current, so at the trimmed code its injector overcancelled. Added at d and a to the model of attempt 4, it moves the model from -35.5 to -45.0 dB at code 3 and its best code from 6 to 4. The mirror boost was doubled after attempt 4, which doubled the sinks' transconductance and this current. The extraction raises the bias ripple by about half over the schematic (IB_BST 0.305 against 0.202 per volt), and the model took its parameters from the leaf schematics.
+
+The loop is not the cause. Broken at TAP at fast_hot, 1.6 V, 20 mA, the model of attempt 4 crosses unity at 1.91 MHz with 101.7 degrees, the model of attempt 7 at 1.86 MHz with 102.4 degrees, and the extracted regulator at 1.71 MHz with 98.1 degrees (`signoff sim signoff/ldo.toml stability --corner fast_hot --at mode=1 --at iload=0.02 --at vdd=1.6`, 2026-12-23). Both models have 25.0 to 25.3 dB of loop gain at 100 kHz. The models' figures come from their equations solved outside sign-off.
+
+### 7.3 Attempts
+
+Each attempt is a model and bench change. Every figure is from `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 1` on 2026-12-23, at VIN 1.6 / 2.0 V, unless stated.
+
+| Attempt | Change | tt (dB) | slow_cold (dB) | fast_hot (dB) | Side effect |
+|---|---|---|---|---|---|
+| 5 | the bench takes the core's parameters from the extracted ldo_core run alone with d, a, zc, PG, VOUT_CF and TAP held at the regulator's levels, one source driven at a time at 100 kHz; the model gets the measured couplings between its nodes (mean of both directions) and the supply current of the sinks at d, a and PG | not run | not run | 4.20 at 1.6 V (model -44.12 dB), from psr_run on that run's parameter file | the model now 4.2 dB deeper than the extracted regulator |
+| 6 | attempt 5 with g_tail, the current into d per volt at a through the pair's common tail (0.225 uS at fast_hot, 1.6 V); without it the held-node admittances, solved with the pass device and the load outside sign-off, give -45.9 dB instead of -39.7 dB | 0.55 / 0.97 | not measured | 0.64 / 1.73 | at VIN 2.0 V (tt, fast_hot) the model's gate loop has a growing pair of poles near 27 MHz, so its 2.0 V figures come from an oscillating model and are not rejections; the slow_cold run read model files changed while it ran |
+| 7 | attempt 6 with the couplings kept in both directions (M5 couples a into PG with 88 fF and PG into a with 9 fF at fast_hot, 1.6 V); psr_run stops when more than a tenth of VOUT is not at the drive frequency | 0.11 / 0.07 | 0.05 / 0.14 | 0.08 / 0.11 | every psr_run settled; at VIN 2.0 V the gate-loop poles of the model's equations lie near 27 MHz with a real part of -0.17 MHz (tt) and -0.28 MHz (fast_hot), so the model's supply gain peaks by more than 50 dB there, where the circuit peaks by 20 dB at tt |
+
+Attempt 7 is kept.
+
+### 7.4 Status
+
+The row is met at the three corners and both VIN, worst 0.14 dB at slow_cold, 2.0 V. The figures of attempt 7 are given below, in dB at VIN 1.6 / 2.0 V.
+
+| Corner | Model | Extracted regulator |
+|---|---|---|
+| tt | -36.40 / -37.57 | -36.51 / -37.64 |
+| slow_cold | -34.86 / -35.85 | -34.81 / -35.71 |
+| fast_hot | -39.84 / -39.68 | -39.92 / -39.57 |
+
+The model now reproduces the extracted core's admittances between its nodes at 100 kHz, but for the quadrature part of the pair's transconductance (a lag of 2 degrees from TAP, 0.01 dB at 100 kHz). Its gate loop is far less damped than the circuit's, because the admittances are taken at 100 kHz and the loop resonates near 27 MHz, so the model's supply gain there is not a figure of the circuit.
