@@ -17,12 +17,21 @@ node d with g_md, and the mirror output delivers g_mm times the voltage
 of d into node a. The second stage is a transconductance g_m2 into PG
 with output resistance r_o2, limited to ±I_s2. C_C runs from PG to zc
 and R_Z from zc to a, and C_F runs from VOUT into node d. The pass
-device follows a square law with an output conductance, and it loads PG
-with C_gs and C_gd. The injector delivers -N·C_B·dV_IN/dt into node a,
+device follows a square law with an output conductance and loads PG with
+C_gs and C_gd. C_X runs from PG to VOUT across the pass device, as in
+the pass stage. The injector delivers -N·C_B·dV_IN/dt into node a,
 lagging by tau_inj, so that its cancellation of C_F is in the model with
 the sign and size of each C_B code. The divider is an ideal ratio for
 each output code, and VOUT carries the 100 pF on-die load and the load
 current.
+
+The model has the regulator's two loops. The regulation loop runs from
+VOUT through the divider, the OTA and the second stage to the pass
+device. The gate loop runs from VOUT through C_F, node d and the mirror
+into node a, and on through the second stage to PG. C_X closes a local
+loop around the pass device, which damps the gate loop at full load,
+and R_Z and C_C set its zero. None of the three carries a fixed value in
+the model. Each is read from the circuit at the corner of use.
 
 Every parameter of the core comes from the extracted ldo_core at the
 same corner and VIN, with its nodes d, a, zc, PG, VOUT_CF and TAP held
@@ -30,7 +39,10 @@ at the regulator's levels (section 4). The core's capacitances between
 these nodes are kept as measured, in both directions, because the MOS
 transcapacitances are not reciprocal. A rise at node a takes current
 from the pair's a side and, through the common tail, returns part of it
-on the d side, which the model carries as g_tail.
+on the d side, which the model carries as g_tail. The pass stage, the
+bank and the divider are probed from their schematics, and C_X is
+probed apart from the pass device, so that C_gd holds the device's own
+capacitance alone.
 
 The bias lines of the OTA's tail, its boost sinks and the second stage's
 sink follow VIN, so these sinks draw current from nodes a, d and PG in
@@ -39,7 +51,7 @@ diode and moves d off VIN, which changes the current that C_F draws and
 so the C_B code at which the injector cancels it. The model carries this
 current at each node as a conductance g_sv and a capacitance C_sv to VIN
 in the sinks' place. Both are taken at 100 kHz, so the supply current is
-an estimate at other frequencies.
+an estimate at other frequencies (section 7).
 
 Nodes a, d and zc are written as deviations from their balanced levels
 and are referred to VIN, because they sit one PMOS gate voltage below VIN
@@ -66,9 +78,9 @@ through its capacitors and couplings::
 
 where dV = V_IN - V_IN,op and V_IN,op is VIN at the DC operating point.
 The named capacitors are C_d and C_a (to VIN), C_F (d to VOUT), C_C (zc
-to PG), C_gs and C_gd of the pass device and C_out (VOUT to VSS). A
-coupling c_X_Y adds c_X_Y (dv_X/dt - dv_Y/dt) to C(X) alone. The branch
-currents are::
+to PG), C_gs (PG to VIN), C_gd and C_X (PG to VOUT) and C_out (VOUT to
+VSS). A coupling c_X_Y adds c_X_Y (dv_X/dt - dv_Y/dt) to C(X) alone. The
+branch currents are::
 
     i_p     = (I_tail / 2) tanh(g_m1 (V_ref - beta v_OUT) / I_tail)
     i_2     = I_s2 tanh((-g_m2 x_a - (v_PG - V_IN + V_sg,op) / r_o2) / I_s2)
@@ -91,10 +103,232 @@ mirror current of C_F times the rate of change of v(d) - v(VOUT) into
 node a, and the injector removes N C_B dV_IN/dt. The two cancel when
 N·C_B equals C_F times the share of the supply ripple that reaches d.
 
+C_X makes the pass stage an integrator on C_X inside its local loop,
+whose crossover (C_X / (C_X + C_PG)) g_mp / (2 pi C_out) lies far above
+the gate loop's, where C_PG is every other capacitance at PG. The gate
+loop therefore crosses unity below the PG pole, as given in Regulation
+loop, section 6.
+
 MODE selects the full or low-power value of g_m1, r_o1, g_md, g_mm,
 g_tail, I_tail, g_m2, r_o2 and I_s2 at the next step. With EN low, PG is
 held at VIN, nodes a, d and zc at balance, and the load discharges VOUT.
 PG is clamped to 0 V and VIN, and VOUT to 0 V and above.
+
+2.1 Parameters at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The values below were written by the model bench at each sign-off corner
+and VIN, in the runs ``signoff sim signoff/ldo.toml model --corner
+CORNER --samples 0 -j 1`` of 2026-12-24, at 20 mA in full mode. The
+divider ratios, the bank of each code, the couplings and the low-power
+values are in the same files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt 1.6 V
+     - tt 2.0 V
+     - slow_cold 1.6 V
+     - slow_cold 2.0 V
+     - fast_hot 1.6 V
+     - fast_hot 2.0 V
+   * - C_B code (trimmed)
+     - 4
+     - 4
+     - 4
+     - 4
+     - 3
+     - 3
+   * - N
+     - 4.040
+     - 4.041
+     - 4.037
+     - 4.037
+     - 4.030
+     - 4.030
+   * - tau_inj (ns)
+     - 93
+     - 88
+     - 109
+     - 102
+     - 76
+     - 73
+   * - C_F (pF)
+     - 3.024
+     - 3.024
+     - 3.317
+     - 3.317
+     - 2.730
+     - 2.730
+   * - C_C (pF)
+     - 3.553
+     - 3.553
+     - 3.898
+     - 3.898
+     - 3.208
+     - 3.208
+   * - R_Z (kOhm)
+     - 23.92
+     - 23.92
+     - 26.11
+     - 26.11
+     - 21.78
+     - 21.78
+   * - C_X (pF)
+     - 8.021
+     - 8.021
+     - 8.818
+     - 8.818
+     - 7.223
+     - 7.223
+   * - C_gs (pF)
+     - 9.09
+     - 8.98
+     - 8.89
+     - 8.78
+     - 9.30
+     - 9.19
+   * - C_gd (pF)
+     - 1.24
+     - 1.03
+     - 1.18
+     - 0.99
+     - 1.32
+     - 1.07
+   * - g_m1 (uS)
+     - 33.7
+     - 35.6
+     - 30.0
+     - 32.0
+     - 38.2
+     - 39.9
+   * - r_o1 (MOhm)
+     - 1.44
+     - 1.71
+     - 1.75
+     - 2.09
+     - 1.11
+     - 1.33
+   * - g_md (uS)
+     - 56.6
+     - 58.3
+     - 52.4
+     - 54.4
+     - 60.7
+     - 62.1
+   * - g_mm (uS)
+     - 55.8
+     - 57.7
+     - 51.8
+     - 53.9
+     - 59.7
+     - 61.3
+   * - g_tail (uS)
+     - 0.194
+     - 0.176
+     - 0.168
+     - 0.157
+     - 0.225
+     - 0.193
+   * - I_tail (uA)
+     - 2.92
+     - 3.07
+     - 2.20
+     - 2.34
+     - 3.94
+     - 4.10
+   * - g_m2 (uS)
+     - 639
+     - 665
+     - 584
+     - 613
+     - 694
+     - 716
+   * - r_o2 (kOhm)
+     - 156
+     - 192
+     - 169
+     - 216
+     - 138
+     - 163
+   * - I_s2 (uA)
+     - 89.1
+     - 95.5
+     - 66.7
+     - 72.7
+     - 121.2
+     - 128.1
+   * - g_sv,d (uS)
+     - 11.91
+     - 12.13
+     - 11.37
+     - 11.69
+     - 12.12
+     - 12.20
+   * - C_sv,d (pF)
+     - 4.29
+     - 4.55
+     - 2.80
+     - 3.01
+     - 6.59
+     - 6.92
+   * - g_sv,a (uS)
+     - 12.23
+     - 12.47
+     - 11.73
+     - 12.07
+     - 12.37
+     - 12.51
+   * - C_sv,a (pF)
+     - 4.15
+     - 4.44
+     - 2.45
+     - 2.70
+     - 6.62
+     - 6.96
+   * - g_sv,PG (uS)
+     - 116
+     - 119
+     - 108
+     - 112
+     - 120
+     - 122
+   * - C_sv,PG (pF)
+     - 36.3
+     - 39.1
+     - 21.6
+     - 23.9
+     - 59.5
+     - 63.0
+   * - g_mp (mS)
+     - 118
+     - 123
+     - 124
+     - 129
+     - 111
+     - 116
+   * - k_p (A/V²)
+     - 0.350
+     - 0.379
+     - 0.384
+     - 0.413
+     - 0.307
+     - 0.334
+   * - V_tp (V)
+     - 0.576
+     - 0.582
+     - 0.687
+     - 0.692
+     - 0.444
+     - 0.452
+
+The C_B code is the one that the trim on the extracted regulator chose,
+with output code 9 at every point. C_F, C_C, R_Z and C_X follow the
+corners of the MIM and rppd passives. C_sv,PG is large because the bias
+of the second stage's sink carries a ripple in quadrature with VIN,
+about half of it from the mode-change filter, and M6's g_m turns it
+into current.
 
 3. Integration
 --------------
@@ -236,7 +470,10 @@ below.
      - pass device g_m and g_ds at I_op
    * - cgs, cgd
      - F
-     - pass device gate capacitances
+     - pass device gate capacitances, C_gd without C_X
+   * - cx
+     - F
+     - C_X from PG to VOUT
    * - kp, vtp
      - A/V², V
      - pass current law
@@ -258,7 +495,8 @@ what the bank's plates (driven apart from VIN) deliver into a gives N
 and tau_inj at the trimmed C_B code. I_tail and I_s2 are the operating
 currents of the input pair and of the second stage's sink. The pass
 device, the bank of each code and the divider of each code are probed
-alone from their schematics. The bench stops when the held core carries
+alone from their schematics. C_X is read from the MIM units of ldo_pass
+alone, and C_gd is the pass stage's gate-to-VOUT capacitance less C_X. The bench stops when the held core carries
 more than 10 nA into a held node at DC, which would mean that it does
 not sit at the regulator's operating point.
 
@@ -368,12 +606,12 @@ real-number model.
 --------
 
 model/tb_ldo.sv reads tests/cases/model_params.txt, a parameter set
-estimated from the leaf netlists and the loop analysis at tt.
-It is a test input and not the result of a block run. Its injector is
-ideal (tau_inj of 1 ns), its mirror output equals its diode, its sinks
-draw no supply current, and it has no tail term and no couplings beyond
-the named capacitors. Five copies of
-the model run side by side at VIN 1.8 V, output code 8 and C_B code 4
+estimated from the leaf netlists and the loop analysis at tt. It is a
+test input and not the result of a block run. Its compensation is the
+drawn one (C_X of 8 pF, R_Z of 24 kOhm, C_C of 47 units). Its injector
+is ideal (tau_inj of 1 ns), its mirror output equals its diode, its
+sinks draw no supply current, and it has no tail term and no couplings
+beyond the named capacitors. Five copies of the model run side by side at VIN 1.8 V, output code 8 and C_B code 4
 unless stated. The checks, their limits and the results of the present
 revision are given below.
 
@@ -395,7 +633,7 @@ revision are given below.
    * - load_step_undershoot
      - same step
      - 50 to 75 mV
-     - 64.2 mV
+     - 51.5 mV
    * - load_step_recovered
      - 7 us after the step
      - within 2 mV of the level before it
@@ -403,11 +641,11 @@ revision are given below.
    * - mode_full_to_low_excursion, mode_low_to_full_excursion
      - 2 mA, MODE changed and held for 12 us
      - at most 20 mV
-     - 2.58 mV, 1.73 mV
+     - 1.18 mV, 0.89 mV
    * - psr_100k_match_gain_over_far
      - 20 mA, 10 mV at 100 kHz, C_B code 4 (N·C_B = C_F) against code 0 (40 % short)
      - at least 10 dB
-     - 19.9 dB (-51.0 against -31.1 dB)
+     - 18.8 dB (-49.7 against -30.9 dB)
    * - psr_100k_match_vout
      - same run, code 4
      - 1199.17 mV ± 2 mV
@@ -459,17 +697,28 @@ it is a band-pass in the circuit: with the nodes held, VIN draws about
 VIN 2.0 V), while the model's conductance and capacitance hold the
 100 kHz value and let the quadrature part grow with frequency. Above
 about 1 MHz the model's supply gain is therefore not a figure of the
-circuit. Its gate loop is also far less damped than the circuit's: the
-held PG node shows 39 uS of loss at 27 MHz against 5 uS at 100 kHz, so
-the model's supply gain peaks by more than 50 dB near 27 MHz at VIN
-2.0 V where the circuit peaks by 20 dB. These figures come from copies
-of the core deck of ``signoff sim signoff/ldo.toml model --corner tt
---samples 0 -j 1`` (2026-12-23) swept with ngspice outside sign-off, and
-from psr_run with a 0.1 mV sine on that run's parameter file. The
-circuit's peak is that of the gate_loop bench at tt, 20 mA, given in the
-list of open rows. The quadrature part of the
-pair's transconductance, a lag of 2 degrees at 100 kHz, is left out.
-The parameters of the tests are estimates. The model bench
+circuit. These figures come from copies of the core deck of ``signoff
+sim signoff/ldo.toml model --corner tt --samples 0 -j 1`` (2026-12-23)
+swept with ngspice outside sign-off.
+
+With C_X the model's gate loop is damped as the circuit's is. At tt,
+VIN 2.0 V and 20 mA, broken at C_F's VOUT plate, it crosses unity at
+12.0 MHz with 62.3 degrees, against 11.9 MHz and 63.6 degrees for the
+extracted regulator (Regulation loop, section 6), and over the six
+points of section 2.1 it crosses at 9.4 to 13.2 MHz with 59.4 to 71.1
+degrees. Its closed-loop poles there lie at 13.8 to 17.4 MHz with a Q of
+0.92 to 1.18. The model's supply gain still peaks at +10.0 to +20.0 dB
+near 22 MHz, against +5.1 dB at 17.4 MHz for the extracted regulator at
+tt, VIN 2.0 V, because C_sv,d and C_sv,a carry the quadrature current of
+100 kHz up to 20 MHz. With those two set to zero the model peaks at +4.4
+to +5.8 dB at 15.6 to 18.6 MHz (+5.4 dB at 17.7 MHz at tt, VIN 2.0 V).
+The figures of this paragraph come from the model's equations
+linearized at the operating point of each parameter file of section 2.1
+and solved outside sign-off. At 100 kHz that linear solution agrees with
+psr_run within 0.01 dB.
+
+The quadrature part of the pair's transconductance, a lag of 2 degrees
+at 100 kHz, is left out. The parameters of the tests are estimates. The model bench
 (model/bench.py, bench ``model`` of signoff/ldo.toml) writes a parameter
 file at each corner and VIN and compares the model's 100 kHz rejection
 with the transistor level, as given in the design-failure note on the

@@ -306,6 +306,20 @@ op
 # ---------------------------------------------------------------
 # These three are not drawn yet and are probed from their schematics.
 
+# C_X of the pass stage on its own, so that the model holds it apart
+# from the device's C_gd
+def pass_capacitors():
+    with open(NETLIST) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt ldo_pass (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        fail(f"no ldo_pass in {NETLIST}")
+    units = [line for line in match.group(2).splitlines() if re.search(r"\scap_cmim\s", line)]
+    if not units:
+        fail("ldo_pass has no C_X units")
+    return "\n".join([f".subckt ldo_pass_cx {match.group(1).strip()}"] + units + [".ends ldo_pass_cx"])
+
+
 def probe_run(vin, pass_vg, vout):
     banks = []
     for code in range(8):
@@ -331,6 +345,12 @@ Vpp_g    pp_g 0    dc {pass_vg} ac 0
 Vpp_out  pp_out 0  dc {vout} ac 0
 xpp      pp_in pp_g pp_out ldo_pass
 
+* C_X alone, at the same levels
+{pass_capacitors()}
+Vpx_g    px_g 0    dc {pass_vg} ac 0
+Vpx_out  px_out 0  dc {vout} ac 0
+xpx      pp_in px_g px_out ldo_pass_cx
+
 * bank of each code, plates on one source, CGS held
 Vcbp_in  vcbp_in 0 dc {vin} ac 1
 Vcbp_hi  vcbp_hi 0 {vin}
@@ -348,8 +368,10 @@ op
 
 * gate capacitance, then gate-drain capacitance
 alter vpp_g acmag = 1
+alter vpx_g acmag = 1
 ac lin 1 {FREQ} {FREQ}
 {show("pass_cgg", "-imag(i(vpp_g))/bench_omega")}
+{show("pass_cx", "imag(i(vpx_out))/bench_omega")}
 {bank_caps}
 alter vpp_g acmag = 0
 alter vpp_out acmag = 1
@@ -502,9 +524,10 @@ def parameters(values, cb_code):
     source = "schematic, pass device in the regulator, 20 mA"
     put("gmp", get("gmp"), source)
     put("gdsp", get("gdsp"), source)
-    cgd = get("pass_cgd")
+    cgd, cx = get("pass_cgd"), get("pass_cx")
     put("cgs", get("pass_cgg") - cgd, "schematic, AC run of the pass device at its 20 mA bias")
-    put("cgd", cgd, "schematic, AC run of the pass device at its 20 mA bias")
+    put("cgd", cgd - cx, "schematic, AC run of the pass device at its 20 mA bias, less C_X")
+    put("cx", cx, "schematic, AC run of the pass stage's MIM units alone")
     kp, vtp = pass_law(get("level_vin_full"), get("iop"))
     put("kp", kp, "schematic, pass device DC sweep, 0.9 and 1.1 times iop")
     put("vtp", vtp, "schematic, pass device DC sweep, 0.9 and 1.1 times iop")

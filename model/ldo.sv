@@ -123,7 +123,7 @@ module ldo #(parameter real DT = 1e-10) (
   real sink_vin_d, sink_vin_cap_d;
   real sink_vin_a, sink_vin_cap_a;
   real sink_vin_pg, sink_vin_cap_pg;
-  real gmp, gdsp, cgs, cgd;
+  real gmp, gdsp, cgs, cgd, cx;
   real kp, vtp, iop;
   real wire_cap [$];
 
@@ -173,7 +173,7 @@ module ldo #(parameter real DT = 1e-10) (
                    "gm2_full", "gm2_low", "ro2_full", "ro2_low", "is2_full", "is2_low",
                    "sink_vin_d", "sink_vin_cap_d", "sink_vin_a", "sink_vin_cap_a",
                    "sink_vin_pg", "sink_vin_cap_pg",
-                   "gmp", "gdsp", "cgs", "cgd", "kp", "vtp", "iop"};
+                   "gmp", "gdsp", "cgs", "cgd", "cx", "kp", "vtp", "iop"};
     for (int code = 0; code < 16; code++)
       param_name.push_back($sformatf("divider_ratio_%0d", code));
     for (int code = 0; code < 8; code++)
@@ -267,6 +267,7 @@ module ldo #(parameter real DT = 1e-10) (
     gdsp            = param("gdsp");
     cgs             = param("cgs");
     cgd             = param("cgd");
+    cx              = param("cx");
     kp              = param("kp");
     vtp             = param("vtp");
     iop             = param("iop");
@@ -281,7 +282,7 @@ module ldo #(parameter real DT = 1e-10) (
     end
 
     // These divide the node equations, so a zero would give NaN later.
-    if (cf <= 0 || cc <= 0 || rz <= 0 || cout <= 0 || ca <= 0 || cd <= 0 ||
+    if (cf <= 0 || cc <= 0 || cx <= 0 || rz <= 0 || cout <= 0 || ca <= 0 || cd <= 0 ||
         ro1_full <= 0 || ro1_low <= 0 || ro2_full <= 0 || ro2_low <= 0 ||
         itail_full <= 0 || itail_low <= 0 || is2_full <= 0 || is2_low <= 0 ||
         kp <= 0 || iop <= 0 || gmd_full <= 0 || gmd_low <= 0 ||
@@ -390,6 +391,7 @@ module ldo #(parameter real DT = 1e-10) (
     resistor (ZC_NODE,   A_NODE,    rz);
     capacitor(PG_NODE,   VIN_NODE,  cgs);
     capacitor(PG_NODE,   VOUT_NODE, cgd);
+    capacitor(PG_NODE,   VOUT_NODE, cx);
     capacitor(VOUT_NODE, VSS_NODE,  cout);
 
     // couplings of the core

@@ -31,6 +31,8 @@ SWEEP_FREQUENCIES = [mantissa * 10.0 ** exponent
 CHECK_FREQUENCIES = [1e5, 1e6]
 CHECK_LIMIT_DB    = 0.1
 SWEEP_AMPLITUDE   = 0.1e-3
+LARGE_AMPLITUDE   = 10e-3
+LARGE_FREQUENCY   = 20e6
 CB_CODES          = range(8)
 WORKERS           = {1: "one run", 2: "two runs"}
 LOAD_LOW          = 50e-6
@@ -158,7 +160,7 @@ def psr_job(params, vin, freq, code, step, amp=10e-3):
             "args": {"vin": vin, "iload": 20e-3, "mode": 1, "trim_cb": code, "freq": freq,
                      "amp": amp},
             "expect": ["model_psr_db", "model_vout_v"],
-            "vin": vin, "freq": freq, "code": code}
+            "vin": vin, "freq": freq, "code": code, "amp": amp}
 
 
 # ---------------------------------------------------------------
@@ -178,6 +180,9 @@ def record_sweep(run, corners, supplies, corner):
             for vin in supplies for freq in SWEEP_FREQUENCIES for code in CB_CODES]
     jobs += [psr_job(files[vin], vin, freq, code, BASE_STEP, SWEEP_AMPLITUDE)
              for vin in supplies for freq in CHECK_FREQUENCIES for code in CB_CODES]
+    jobs += [psr_job(files[vin], vin, LARGE_FREQUENCY, code, sweep_step(LARGE_FREQUENCY),
+                     LARGE_AMPLITUDE)
+             for vin in supplies for code in CB_CODES]
     return {"corner": corner, "files": {f"{corner}_vdd_{vin}": files[vin] for vin in supplies},
             "jobs": jobs}
 
@@ -281,9 +286,9 @@ def sweep_section(number, record, failures):
     lines = heading(f"{number}. {TITLES['sweep']}", "-")
     lines += paragraph(
         f"The rejection is 20 log10 of the VOUT amplitude over a {SWEEP_AMPLITUDE * 1e3:g} mV "
-        "supply sine, taken by psr_run in full mode at 20 mA and output code 8. The model's gate "
-        "loop peaks by more than 50 dB near 27 MHz at VIN 2.0 V, and a 10 mV sine drove it "
-        "beyond its limits at 20 MHz, so the sweep uses this small sine throughout. "
+        "supply sine, taken by psr_run in full mode at 20 mA and output code 8. The sine is "
+        "small, so the figures are those of the model linearized at its operating point, as "
+        "the transistor figures of the sign-off benches are. "
         f"The parameter file of corner "
         f"{corner} at each VIN is used at that VIN. A step of 0.5 ns would need 2e8 steps "
         "for one period at 10 Hz, so the step is scaled to the frequency. Up to 1 MHz it is "
@@ -294,7 +299,8 @@ def sweep_section(number, record, failures):
     lines += paragraph("The files used are given below.")
     lines += table(["Corner", "VIN", "Parameter file", "Date"], file_rows(record))
 
-    sweep = [job for job in record["jobs"] if job["step"] == sweep_step(job["freq"])]
+    sweep = [job for job in record["jobs"] if job["step"] == sweep_step(job["freq"])
+             and job.get("amp", SWEEP_AMPLITUDE) == SWEEP_AMPLITUDE]
     for vin in sorted({job["vin"] for job in sweep}):
         lines += paragraph(f"The rejection in dB at VIN {vin} V and each C_B code is "
                            "given below, with the step of each frequency.")
@@ -320,8 +326,8 @@ def sweep_section(number, record, failures):
         for freq in CHECK_FREQUENCIES:
             row = [f"{vin} V", frequency_text(freq), step_label(sweep_step(freq))]
             for code in CB_CODES:
-                pair = [job for job in record["jobs"] if job["vin"] == vin
-                        and job["freq"] == freq and job["code"] == code]
+                pair = [job for job in record["jobs"] if job["vin"] == vin and job["freq"] == freq
+                        and job["code"] == code and job.get("amp", SWEEP_AMPLITUDE) == SWEEP_AMPLITUDE]
                 scaled = next(job for job in pair if job["step"] == sweep_step(freq))
                 base = next(job for job in pair if job["step"] == BASE_STEP)
                 if scaled["error"] or base["error"]:
@@ -343,6 +349,28 @@ def sweep_section(number, record, failures):
     lines += table(["VIN", "Frequency", "Scaled step"] + [f"Code {code}" for code in CB_CODES],
                    check_rows)
     record["check_failed"] = worst >= CHECK_LIMIT_DB
+
+    large = [job for job in record["jobs"] if job.get("amp", SWEEP_AMPLITUDE) == LARGE_AMPLITUDE]
+    if large:
+        lines += heading(f"{number}.2 Large sine near the peak", "~")
+        lines += paragraph(
+            f"A {LARGE_AMPLITUDE * 1e3:g} mV sine at {frequency_text(LARGE_FREQUENCY)}, near the "
+            "peak of the model's supply gain, is run at every code and VIN, so that the model is "
+            "seen to settle with a large ripple there. The table below gives its rejection and, "
+            f"in parentheses, its change from that of the {SWEEP_AMPLITUDE * 1e3:g} mV sine, in dB.")
+        rows = []
+        for vin in sorted({job["vin"] for job in large}):
+            row = [f"{vin} V"]
+            for code in CB_CODES:
+                job = next(job for job in large if job["vin"] == vin and job["code"] == code)
+                small = next((other for other in sweep if other["vin"] == vin and other["code"] == code
+                              and other["freq"] == LARGE_FREQUENCY and not other["error"]), None)
+                text = f"{job['values'].get('model_psr_db', 0):.2f}"
+                if small and not job["error"]:
+                    text += f" ({job['values']['model_psr_db'] - small['values']['model_psr_db']:+.2f})"
+                row.append(failures.cell(job, text))
+            rows.append(row)
+        lines += table(["VIN"] + [f"Code {code}" for code in CB_CODES], rows)
     return lines
 
 
@@ -351,7 +379,7 @@ def trim_section(number, record, failures):
     lines += paragraph(
         "The trim procedure of the benches chooses the C_B code of lowest rejection at "
         "100 kHz, VIN 1.8 V, 20 mA and full mode. It is repeated here on the model with the "
-        "parameter file of each corner, taken from the block runs at VIN 1.6 V and at 2.0 V, "
+        "parameter file of each corner, written by the model bench at VIN 1.6 V and at 2.0 V, "
         "at the 0.5 ns step of the model bench. "
         f"This record took {minutes(record['seconds'])} with {WORKERS[record['workers']]} at a time.")
     lines += paragraph("The files used are given below.")
@@ -383,7 +411,7 @@ def steps_section(number, record, failures):
     lines += paragraph(
         "The load is stepped from 50 uA up to each load below and back, with linear edges of "
         "1 us and 20 us of hold after each edge, at output code 8 and C_B code 4. Each "
-        "parameter file is run at the VIN of its block runs, with step_run at a step of "
+        "parameter file is run at the VIN at which it was written, with step_run at a step of "
         "0.5 ns. The undershoot is taken from the level at 50 uA before the rising edge, "
         "and the overshoot from the level at the high load before the falling edge. "
         f"A run whose VOUT spreads by more than {RIPPLE_LIMIT_MV:g} mV over the last 5 us "

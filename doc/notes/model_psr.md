@@ -58,7 +58,7 @@ Every run was `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j
 
 | Attempt | Change | tt (dB) | slow_cold (dB) | fast_hot (dB) | Side effect |
 |---|---|---|---|---|---|
-| 4 | the second-stage sink also draws C_sv dV_IN/dt (model change), C_sv from M6's g_m times the quadrature ripple of its bias gate per VIN at 100 kHz, over omega, in the block run (57.1 fF at fast_hot, 2.0 V, 34 to 57 fF over the six points), runs final_tt, final_slow_cold and final_fast_hot | 0.86 / 0.18 | 0.76 / 0.36 | 0.47 / 0.55 | make model-test passes unchanged (sink_vin_cap 0 in the test file); the model is now 1.0 to 4.0 dB shallower than the schematic regulator |
+| 4 | the second-stage sink also draws C_sv dV_IN/dt (model change), C_sv from M6's g_m times the quadrature ripple of its bias gate per VIN at 100 kHz, over omega, in the block run (57.1 pF at fast_hot, 2.0 V, 34 to 57 pF over the six points), runs final_tt, final_slow_cold and final_fast_hot | 0.86 / 0.18 | 0.76 / 0.36 | 0.47 / 0.55 | make model-test passes unchanged (sink_vin_cap 0 in the test file); the model is now 1.0 to 4.0 dB shallower than the schematic regulator |
 
 The model and the regulators of attempt 4 read as follows, in dB at VIN 1.6 / 2.0 V.
 
@@ -124,3 +124,21 @@ The row is met at the three corners and both VIN, worst 0.14 dB at slow_cold, 2.
 | fast_hot | -39.84 / -39.68 | -39.92 / -39.57 |
 
 The model now reproduces the extracted core's admittances between its nodes at 100 kHz, but for the quadrature part of the pair's transconductance (a lag of 2 degrees from TAP, 0.01 dB at 100 kHz). Its gate loop is far less damped than the circuit's, because the admittances are taken at 100 kHz and the loop resonates near 27 MHz, so the model's supply gain there is not a figure of the circuit.
+
+## 8. After the Miller capacitor
+
+### 8.1 Change
+
+The gate loop was compensated with C_X = 8 pF from PG to VOUT across the pass device, R_Z of 92 um (about 24 kOhm) and C_C of 47 units (Regulation loop, section 6). The model takes R_Z and C_C from the held extracted core as before, so they follow the new values without a change. C_X is now a named capacitor of the model (parameter cx), probed from the MIM units of ldo_pass alone, and C_gd is the rest of the pass stage's capacitance from PG to VOUT. The pass probe of attempt 7 would have read C_X into C_gd, and the sum is the same, so this is not an attempt on the row.
+
+### 8.2 Status
+
+The row is met at the three corners and both VIN, worst 0.23 dB at tt, 2.0 V. Each figure comes from `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 1` on 2026-12-24 (tt at 00:05, slow_cold at 00:12 and fast_hot at 00:17 UTC), on the circuit with C_X, and is given below in dB at VIN 1.6 / 2.0 V.
+
+| Corner | C_B code | Model | Extracted regulator | Error |
+|---|---|---|---|---|
+| tt | 4 / 4 | -36.89 / -37.61 | -36.82 / -37.37 | 0.08 / 0.23 |
+| slow_cold | 4 / 4 | -34.03 / -35.22 | -34.04 / -35.16 | 0.01 / 0.06 |
+| fast_hot | 3 / 3 | -38.69 / -38.91 | -38.87 / -38.92 | 0.17 / 0.01 |
+
+With C_X the model's gate loop is no longer the artefact of attempt 7. At the six points its closed-loop poles lie at 13.8 to 17.4 MHz with a real part of -7.3 to -7.7 MHz (Q 0.92 to 1.18), where attempt 7 had a real part of -0.17 MHz near 27 MHz. Broken at C_F's VOUT plate at tt, 2.0 V, it crosses unity at 12.0 MHz with 62.3 degrees, against 11.9 MHz and 63.6 degrees for the extracted regulator (Regulation loop, section 6). The model's supply gain peaks at +10.0 to +20.0 dB near 22 MHz, against +5.1 dB for the extracted regulator at tt, 2.0 V. The excess comes from the sinks' supply current at d and a, whose capacitance C_sv is taken at 100 kHz and grows with frequency in the model, while the circuit's current falls above 1 MHz. With C_sv at d and a set to zero the peak reads +4.4 to +5.8 dB. These figures come from the model's equations linearized at the operating point of each run's parameter file and solved outside sign-off, which give the run's 100 kHz figure within 0.01 dB. The supply current is described in Real-number model, section 7.
