@@ -30,8 +30,9 @@ VOUT through the divider, the OTA and the second stage to the pass
 device. The gate loop runs from VOUT through C_F, node d and the mirror
 into node a, and on through the second stage to PG. C_X closes a local
 loop around the pass device, which damps the gate loop at full load,
-and R_Z and C_C set its zero. None of the three carries a fixed value in
-the model. Each is read from the circuit at the corner of use.
+and R_Z and C_C set the gate loop's zero. None of the three carries a
+fixed value in the model. Each is read from the circuit at the corner of
+use.
 
 Every parameter of the core comes from the extracted ldo_core at the
 same corner and VIN, with its nodes d, a, zc, PG, VOUT_CF and TAP held
@@ -600,7 +601,10 @@ Verilog 13 (``iverilog -g2012``). One rejection run is::
 The records too long for CI (rejection from 10 Hz to 100 MHz, the C_B
 trim at each corner and the load steps) are made by ``make model-records``
 from the parameter files of a model run, and are given in Records of the
-real-number model.
+real-number model. They were last made with ``python3 model/records.py
+RUN --jobs 1`` on 2026-12-24, on the parameter files of section 2.1.
+Every run of them settled, the 10 mV sine at 20 MHz near the peak of the
+model's supply gain included.
 
 6. Tests
 --------
@@ -659,9 +663,14 @@ C_C (dV_sg/dt) / (beta g_m1). That need, filtered by the loop's time
 constant over the ramp, peaks at 50 mV, which is the lower limit. The
 finite second-stage gain, the mirror pole and the capacitance of PG can
 only add to the error, and the upper limit is 1.5 times the estimate.
+C_X passes the fall of VOUT to PG ahead of the loop, so the result lies
+close to the lower limit. The same test file with C_C of 41 units, R_Z
+of 13 kOhm and C_X of 1 aF gives 64.2 mV (tb_ldo run on 2026-12-24).
 
 The checks were tried against changed parameter files and a changed
-model, which are not part of the target. Halving g_m1, g_m2 or C_C gave
+model, which are not part of the target, with the test file's earlier
+compensation (C_C of 41 units and R_Z of 13 kOhm), before the model had
+C_X. Halving g_m1, g_m2 or C_C gave
 undershoots of 80.5, 81.5 and 96.3 mV, and doubling C_C or C_gs gave 104.5
 and 94.8 mV. Doubling g_m1 or C_F made the loop oscillate, which failed the
 output-code and mode checks. Doubling N gave -15.6 dB and a reversed

@@ -142,3 +142,5 @@ The row is met at the three corners and both VIN, worst 0.23 dB at tt, 2.0 V. Ea
 | fast_hot | 3 / 3 | -38.69 / -38.91 | -38.87 / -38.92 | 0.17 / 0.01 |
 
 With C_X the model's gate loop is no longer the artefact of attempt 7. At the six points its closed-loop poles lie at 13.8 to 17.4 MHz with a real part of -7.3 to -7.7 MHz (Q 0.92 to 1.18), where attempt 7 had a real part of -0.17 MHz near 27 MHz. Broken at C_F's VOUT plate at tt, 2.0 V, it crosses unity at 12.0 MHz with 62.3 degrees, against 11.9 MHz and 63.6 degrees for the extracted regulator (Regulation loop, section 6). The model's supply gain peaks at +10.0 to +20.0 dB near 22 MHz, against +5.1 dB for the extracted regulator at tt, 2.0 V. The excess comes from the sinks' supply current at d and a, whose capacitance C_sv is taken at 100 kHz and grows with frequency in the model, while the circuit's current falls above 1 MHz. With C_sv at d and a set to zero the peak reads +4.4 to +5.8 dB. These figures come from the model's equations linearized at the operating point of each run's parameter file and solved outside sign-off, which give the run's 100 kHz figure within 0.01 dB. The supply current is described in Real-number model, section 7.
+
+The records of the model were made again on the parameter files of these three runs with `python3 model/records.py RUN --jobs 1` on 2026-12-24 (Records of the real-number model). Every run settled. At tt, VIN 2.0 V and 20 MHz, where no code had settled with a 10 mV sine on the model of attempt 7, psr_run now reads +15.51 dB with a 0.1 mV sine and +14.85 dB with a 10 mV sine at code 4. The highest figure of the sweep is +15.68 dB, at 20 MHz, VIN 2.0 V and code 7.
