@@ -58,7 +58,7 @@ Every run was `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j
 
 | Attempt | Change | tt (dB) | slow_cold (dB) | fast_hot (dB) | Side effect |
 |---|---|---|---|---|---|
-| 4 | the second-stage sink also draws C_sv dV_IN/dt (model change), C_sv from M6's g_m times the quadrature ripple of its bias gate per VIN at 100 kHz, over omega, in the block run (57.1 fF at fast_hot, 2.0 V, 34 to 57 fF over the six points), runs final_tt, final_slow_cold and final_fast_hot | 0.86 / 0.18 | 0.76 / 0.36 | 0.47 / 0.55 | make model-test passes unchanged (sink_vin_cap 0 in the test file); the model is now 1.0 to 4.0 dB shallower than the schematic regulator |
+| 4 | the second-stage sink also draws C_sv dV_IN/dt (model change), C_sv from M6's g_m times the quadrature ripple of its bias gate per VIN at 100 kHz, over omega, in the block run (57.1 pF at fast_hot, 2.0 V, 34 to 57 pF over the six points), runs final_tt, final_slow_cold and final_fast_hot | 0.86 / 0.18 | 0.76 / 0.36 | 0.47 / 0.55 | make model-test passes unchanged (sink_vin_cap 0 in the test file); the model is now 1.0 to 4.0 dB shallower than the schematic regulator |
 
 The model and the regulators of attempt 4 read as follows, in dB at VIN 1.6 / 2.0 V.
 
@@ -76,4 +76,71 @@ With attempt 4, node a of the model lies within 0.0003 of the schematic at all s
 
 ## 6. After the doubled mirror boost
 
-The clean-clone CI run of 2026-12-23 15:34 UTC, on the circuit with the mirror boost doubled (load-step undershoot) and the EN clamps of the disabled core, reads an error of 4.44 dB at fast_hot and 1.6 V (model -35.48 dB, extracted regulator -39.92 dB), 2.16 dB at fast_hot 2.0 V, 2.98 / 2.29 dB at tt and 0.79 / 0.42 dB at slow_cold. The model is now shallower than the transistors, where attempt 4 had left it within 0.55 dB. The boost sinks' supply current into nodes a and d, which the model leaves out (section 5), grows with the boost current; whether it accounts for the new error was not traced. The row has four recorded attempts and stays pending with this figure.
+The clean-clone CI run of 2026-12-23 15:34 UTC, on the circuit with the mirror boost doubled (load-step undershoot) and the EN clamps of the disabled core, reads an error of 4.44 dB at fast_hot and 1.6 V (model -35.48 dB, extracted regulator -39.92 dB), 2.16 dB at fast_hot 2.0 V, 2.98 / 2.29 dB at tt and 0.79 / 0.42 dB at slow_cold. The model is now shallower than the transistors, where attempt 4 had left it within 0.55 dB. The boost sinks' supply current into nodes a and d, which the model left out (section 5), grows with the boost current. Section 7 traces the error to it.
+
+## 7. Parameters from the extracted core
+
+### 7.1 Failure
+
+On the circuit of the clean-clone CI run of 16:08 UTC, merged with C_F's plate brought out as VOUT_CF, `signoff sim signoff/ldo.toml model --corner fast_hot --samples 0 -j 1` on 2026-12-23 read 4.44 dB at VIN 1.6 V (model -35.48 dB, extracted regulator -39.92 dB, schematic regulator -43.32 dB) and 2.16 dB at 2.0 V. The trim chose C_B code 3 and output code 9.
+
+### 7.2 Cause
+
+The node transfers from VIN at 100 kHz at fast_hot, 1.6 V and the trimmed codes are given below. The model's come from its equations solved with the run's parameter file, the regulators' from copies of the bench's decks run with ngspice outside sign-off on 2026-12-23.
+
+| Node | Model of attempt 4 | Extracted regulator | Schematic regulator |
+|---|---|---|---|
+| VOUT | -0.0031 + 0.0165j | -0.0095 + 0.0033j | -0.0059 + 0.0035j |
+| PG | 1.0471 - 0.0008j | 1.0475 - 0.0001j | 1.0473 - 0.0001j |
+| node a | 0.8829 - 0.0417j | 0.8269 - 0.0576j | 0.8829 - 0.0419j |
+| node d | 0.9981 - 0.0232j | 0.7945 - 0.0895j | 0.8611 - 0.0710j |
+| IB_BST | not modelled | 0.305 + 0.105j | 0.202 + 0.075j |
+| IB_S2 | 0.088 + 0.032j (schematic) | 0.134 + 0.045j | 0.088 + 0.032j |
+
+The model's node d follows VIN, while in the circuit it carries only 0.79 (extracted) or 0.86 (schematic) of the ripple. The bias IB_BST of the boost sinks and IB_OTA of the tail follow VIN, so the sinks at d and a draw a current in step with the supply. With the core's nodes held at their levels, VIN draws 12.35 uA per volt in phase and 4.2 uA per volt in quadrature from node d, and the same from node a (extracted core, fast_hot, 1.6 V). At a the mirror returns the d share, so node a hardly moves. At d the current flows through the mirror diode (g_md 60.7 uS) and lowers the ripple of d by about a fifth. C_F then draws a fifth less supply current, and the trim settles on a smaller C_B code. The model lacked this current, so at the trimmed code its injector overcancelled. Added at d and a to the model of attempt 4, it moves the model from -35.5 to -45.0 dB at code 3 and its best code from 6 to 4. The mirror boost was doubled after attempt 4, which doubled the sinks' transconductance and this current. The extraction raises the bias ripple by about half over the schematic (IB_BST 0.305 against 0.202 per volt), and the model took its parameters from the leaf schematics.
+
+The loop is not the cause. Broken at TAP at fast_hot, 1.6 V, 20 mA, the model of attempt 4 crosses unity at 1.91 MHz with 101.7 degrees, the model of attempt 7 at 1.86 MHz with 102.4 degrees, and the extracted regulator at 1.71 MHz with 98.1 degrees (`signoff sim signoff/ldo.toml stability --corner fast_hot --at mode=1 --at iload=0.02 --at vdd=1.6`, 2026-12-23). Both models have 25.0 to 25.3 dB of loop gain at 100 kHz. The models' figures come from their equations solved outside sign-off.
+
+### 7.3 Attempts
+
+Each attempt is a model and bench change. Every figure is from `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 1` on 2026-12-23, at VIN 1.6 / 2.0 V, unless stated.
+
+| Attempt | Change | tt (dB) | slow_cold (dB) | fast_hot (dB) | Side effect |
+|---|---|---|---|---|---|
+| 5 | the bench takes the core's parameters from the extracted ldo_core run alone with d, a, zc, PG, VOUT_CF and TAP held at the regulator's levels, one source driven at a time at 100 kHz; the model gets the measured couplings between its nodes (mean of both directions) and the supply current of the sinks at d, a and PG | not run | not run | 4.20 at 1.6 V (model -44.12 dB), from psr_run on that run's parameter file | the model now 4.2 dB deeper than the extracted regulator |
+| 6 | attempt 5 with g_tail, the current into d per volt at a through the pair's common tail (0.225 uS at fast_hot, 1.6 V); without it the held-node admittances, solved with the pass device and the load outside sign-off, give -45.9 dB instead of -39.7 dB | 0.55 / 0.97 | not measured | 0.64 / 1.73 | at VIN 2.0 V (tt, fast_hot) the model's gate loop has a growing pair of poles near 27 MHz, so its 2.0 V figures come from an oscillating model and are not rejections; the slow_cold run read model files changed while it ran |
+| 7 | attempt 6 with the couplings kept in both directions (M5 couples a into PG with 88 fF and PG into a with 9 fF at fast_hot, 1.6 V); psr_run stops when more than a tenth of VOUT is not at the drive frequency | 0.11 / 0.07 | 0.05 / 0.14 | 0.08 / 0.11 | every psr_run settled; at VIN 2.0 V the gate-loop poles of the model's equations lie near 27 MHz with a real part of -0.17 MHz (tt) and -0.28 MHz (fast_hot), so the model's supply gain peaks by more than 50 dB there, where the circuit peaks by 20 dB at tt |
+
+Attempt 7 is kept.
+
+### 7.4 Status
+
+The row is met at the three corners and both VIN, worst 0.14 dB at slow_cold, 2.0 V. The figures of attempt 7 are given below, in dB at VIN 1.6 / 2.0 V.
+
+| Corner | Model | Extracted regulator |
+|---|---|---|
+| tt | -36.40 / -37.57 | -36.51 / -37.64 |
+| slow_cold | -34.86 / -35.85 | -34.81 / -35.71 |
+| fast_hot | -39.84 / -39.68 | -39.92 / -39.57 |
+
+The model now reproduces the extracted core's admittances between its nodes at 100 kHz, but for the quadrature part of the pair's transconductance (a lag of 2 degrees from TAP, 0.01 dB at 100 kHz). Its gate loop is far less damped than the circuit's, because the admittances are taken at 100 kHz and the loop resonates near 27 MHz, so the model's supply gain there is not a figure of the circuit.
+
+## 8. After the Miller capacitor
+
+### 8.1 Change
+
+The gate loop was compensated with C_X = 8 pF from PG to VOUT across the pass device, R_Z of 92 um (about 24 kOhm) and C_C of 47 units (Regulation loop, section 6). The model takes R_Z and C_C from the held extracted core as before, so they follow the new values without a change. C_X is now a named capacitor of the model (parameter cx), probed from the MIM units of ldo_pass alone, and C_gd is the rest of the pass stage's capacitance from PG to VOUT. The pass probe of attempt 7 would have read C_X into C_gd, and the sum is the same, so this is not an attempt on the row.
+
+### 8.2 Status
+
+The row is met at the three corners and both VIN, worst 0.23 dB at tt, 2.0 V. Each figure comes from `signoff sim signoff/ldo.toml model --corner CORNER --samples 0 -j 1` on 2026-12-24 (tt at 00:05, slow_cold at 00:12 and fast_hot at 00:17 UTC), on the circuit with C_X, and is given below in dB at VIN 1.6 / 2.0 V.
+
+| Corner | C_B code | Model | Extracted regulator | Error |
+|---|---|---|---|---|
+| tt | 4 / 4 | -36.89 / -37.61 | -36.82 / -37.37 | 0.08 / 0.23 |
+| slow_cold | 4 / 4 | -34.03 / -35.22 | -34.04 / -35.16 | 0.01 / 0.06 |
+| fast_hot | 3 / 3 | -38.69 / -38.91 | -38.87 / -38.92 | 0.17 / 0.01 |
+
+With C_X the model's gate loop is no longer the artefact of attempt 7. At the six points its closed-loop poles lie at 13.8 to 17.4 MHz with a real part of -7.3 to -7.7 MHz (Q 0.92 to 1.18), where attempt 7 had a real part of -0.17 MHz near 27 MHz. Broken at C_F's VOUT plate at tt, 2.0 V, it crosses unity at 12.0 MHz with 62.3 degrees, against 11.9 MHz and 63.6 degrees for the extracted regulator (Regulation loop, section 6). The model's supply gain peaks at +10.0 to +20.0 dB near 22 MHz, against +5.1 dB for the extracted regulator at tt, 2.0 V. The excess comes from the sinks' supply current at d and a, whose capacitance C_sv is taken at 100 kHz and grows with frequency in the model, while the circuit's current falls above 1 MHz. With C_sv at d and a set to zero the peak reads +4.4 to +5.8 dB. These figures come from the model's equations linearized at the operating point of each run's parameter file and solved outside sign-off, which give the run's 100 kHz figure within 0.01 dB. The supply current is described in Real-number model, section 7.
+
+The records of the model were made again on the parameter files of these three runs with `python3 model/records.py RUN --jobs 1` on 2026-12-24 (Records of the real-number model). Every run settled. At tt, VIN 2.0 V and 20 MHz, where no code had settled with a 10 mV sine on the model of attempt 7, psr_run now reads +15.51 dB with a 0.1 mV sine and +14.85 dB with a 10 mV sine at code 4. The highest figure of the sweep is +15.68 dB, at 20 MHz, VIN 2.0 V and code 7.
