@@ -1,4 +1,4 @@
-iq  ground current at 50 uA in each mode
+iq  ground current at 50 uA and VOUT shift at 1 mA in each mode
 * ---------------------------------------------------------------
 * iq.sp  ground current from a settled transient
 * ---------------------------------------------------------------
@@ -89,5 +89,10 @@ end
 let iq_low_ua = 1e6 * (-vin_low - load_low)
 echo iq_low_ua = $&iq_low_ua
 .endc
+
+* ---------------------------------------------------------------
+* VOUT shift between the modes, 1 mA, same codes
+* ---------------------------------------------------------------
+.include mode_offset.inc
 
 .end
