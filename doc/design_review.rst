@@ -302,14 +302,25 @@ section 6, gives the comparison of compensations behind R22.
    * - R24
      - Low-power ground current above 45 uA in 3 of 10 mismatch samples.
      - major
-     - See doc/notes and the mismatch rows.
+     - Four times the gate area at the same W/L in the beta-multiplier
+       pair, its low-power and full-mode copies MN17 and MN18 and the
+       second-stage diode MSD with M6. The longer copies also bring the
+       low-power nominal to 39.5 uA, and the worst of 10 samples reads
+       41.8 uA (``signoff sim signoff/ldo.toml iq --corner tt --samples
+       10 -j 2``, 2026-12-24 01:05 UTC, doc/notes/mismatch_bias.md).
      - iq bench, rows iq_full_mismatch and iq_low_mismatch (CI, 10
        samples at tt)
    * - R25
      - The output moves between the modes by sigma 6 mV after a
        full-mode trim.
      - major
-     - See doc/notes and the mismatch row.
+     - Boost sinks undegenerated in weak inversion (32/4), so that their
+       error scales with the pair's g_m in both modes, and four times the
+       gate area or more in the OTA mirror and the injector. Units
+       switched at one current density were not kept, because the
+       subset on in low power keeps most of one unit's spread
+       (doc/notes/mismatch_mode_offset.md). The row reads 1.89 mV in the
+       same run as R24.
      - iq bench, row mode_offset_sigma (CI, 10 samples at tt)
    * - R26
      - ``make function`` failed on a fresh clone, because the simulating

@@ -23,18 +23,18 @@ C {lab_pin.sym} 320 -300 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 360 -330 0 1 {name=l3 lab=VIN}
 C {lab_pin.sym} 360 -300 0 1 {name=l4 lab=VIN}
 T {90 uA at the OTA load density} 380 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 -300 0 0 {name=MSD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -300 0 0 {name=MSD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l5 lab=IB_S2}
 C {lab_pin.sym} 660 -300 0 0 {name=l6 lab=IB_S2}
 C {lab_pin.sym} 700 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 700 -300 0 1 {name=l8 lab=VSS}
-T {diode for IB_S2} 720 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -300 0 0 {name=M6 l=2u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode for IB_S2, 4/4 like M6} 720 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -300 0 0 {name=M6 l=4u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -330 0 1 {name=l9 lab=PG}
 C {lab_pin.sym} 1000 -300 0 0 {name=l10 lab=IB_S2}
 C {lab_pin.sym} 1040 -270 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1040 -300 0 1 {name=l12 lab=VSS}
-T {90 uA, 45:1} 1060 -260 0 0 0.2 0.2 {}
+T {90 uA, 45:1, L = 4u for the copy's accuracy} 1060 -260 0 0 0.2 0.2 {}
 T {compensation} -20 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 500 0 0 {name=CC1 w=7u l=7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 340 470 0 0 {name=lCC1_t lab=ZC}

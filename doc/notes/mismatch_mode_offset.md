@@ -1,0 +1,28 @@
+# Output shift between the modes under mismatch
+
+## 1. Failure
+
+Row mode_offset_sigma holds the spread of VOUT in low power minus VOUT in full mode at 1 mA, tt, with the codes trimmed in full mode held, to a sigma of 2 mV over 10 fixed-seed samples. After the gate-loop compensation was merged it read 4.24 mV (run base of doc/notes/mismatch_bias.md, `signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2`, 2026-12-24 00:05 UTC, ldo_core extracted).
+
+## 2. Cause
+
+A current error at node a or d reaches the input as that error over g_m1. Both the error and g_m1 scale with MODE, and the shift stays small only where they scale alike. The input pair is in weak inversion, so g_m1 grows 3.7 times from low power to full mode. The boost sinks at a and d (4 uA a unit over 40 kOhm) and the injector's sink and mirror (1 uA over 160 kOhm) do not follow it. In full mode their degeneration sets most of the current, in low power it sets little, and the share of threshold and resistor mismatch that reaches a changes with it. The OTA mirror M3, M4 runs in moderate inversion, and its g_m grows only 2.2 times.
+
+The threshold part was taken from operating points of a copy of the iq deck with the leaf schematics, with one 1 mV gate source a device (ngspice outside sign-off, 2026-12-24). In the design as merged it gave a sigma of 4.02 mV, shared about equally by M3 and M4, the four boost sinks, and the injector's MSK, MPX, MPO and sinks. The resistor part was found by running the same copy over 15 to 20 seeds of the kit's mismatch models with the codes held at C_B 4 and output 8 (ngspice outside sign-off, 2026-12-24). A 12.5 um rhigh unit spreads by 2.2 % and one of 37.5 um by 1.0 % (30 units of each, same kit models). With four times the gate area alone and the resistors kept, the held-code runs read 3.61 mV over 20 seeds, so the boost resistors set most of the spread.
+
+The fix that keeps each sink unit at one current density and switches units with MODE does not remove the shift. The units that stay on in low power are a subset of those in full mode, so the error in low power is that of the subset and in full mode that of the whole set, and their difference keeps most of the spread of one unit.
+
+## 3. Attempts
+
+Every figure is from `signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2` with ldo_core extracted, on the date and at the time given. The schematic estimate is the sigma over the held-code runs of section 2.
+
+| Run | Change | Sigma (mV) | Schematic estimate (mV) | Side effect |
+|---|---|---|---|---|
+| base, 2026-12-24 00:05 UTC | none, design as merged | 4.24 | 4.02, threshold part only | none |
+| 1, 2026-12-24 00:21 UTC | four times the gate area in M3, M4 (12/2), the boost sinks, MSK, MB1 and the injector sinks (8/4), MPX (4/2) and MPO (16/2), with the bias changes of doc/notes/mismatch_bias.md; a 120 kOhm resistor in series with each boost unit, shorted by a MODE switch in full mode, so that each unit keeps about 0.17 V of degeneration in both modes | 4.78 | 3.33 (7 seeds) | the threshold part falls to 1.81 mV, but the added resistor's own mismatch acts in low power only, and the five resistors and switches add five bus lines |
+| 2, 2026-12-24 00:44 UTC | attempt 1 without the switched resistors, and the boost units undegenerated at 32/4, which keeps them in weak inversion in both modes, so that their error scales with g_m1 | 2.37 | 1.43 (15 seeds) | none on the ground current; the core reads 299.3 x 669.2 um |
+| 3, 2026-12-24 01:05 UTC | attempt 2 with MPX at 8/4, MPO at 32/4 and M3, M4 at 15/2.5 | 1.89 | 1.19 (15 seeds), before the M3, M4 change | node d carries 75 instead of 48 um2 of mirror gate beside C_F's 40 units; the core reads 299.3 x 672.0 um |
+
+## 4. Status
+
+The row is met in run 3 with a sigma of 1.89 mV. Its ten samples read -3.35 to +3.74 mV, and the nominal shift is +0.47 mV. The held-code runs of section 2 on the extracted core of run 3 reproduce the sign-off samples to 0.03 mV, while the same runs on the leaf schematics read lower (1.19 mV over 15 seeds before the M3, M4 change), because the extracted netlist draws its seeds over other devices. The OTA mirror M3, M4 is now the largest part. Growing it further adds gate area at node d, whose pole sets the rejection at 100 kHz.
