@@ -81,6 +81,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 20 270 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l40 lab=VIN}
 T {sources N (I_B - s C_B VIN) into a} 40 340 0 0 0.2 0.2 {}
+T {MPX 8/4 and MPO 32/4, because N multiplies their mismatch at a} 40 360 0 0 0.2 0.2 {}
 T {four sink units return the 4 uA DC part; degenerated so that their mismatch stays small at a} 340 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=MNO1 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 270 0 1 {name=l41 lab=A}

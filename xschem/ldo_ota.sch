@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l21 lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 20 70 0 1 {name=l23 lab=VIN}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VIN}
-T {W/L 6 sets the current density that M5 matches, 12/2 for a small offset} 40 140 0 0 0.2 0.2 {}
+T {W/L 6 sets the current density that M5 matches, 15/2.5 for a small offset} 40 140 0 0 0.2 0.2 {}
 T {mirror boost} 320 40 0 0 0.3 0.3 {}
 T {4 uA a unit. 32/4 keeps it in weak inversion in both modes, so its offset at the input does not move with MODE. A source resistor would add a mismatch that does. 4 uA rather than 2 raises the C_F pole at d for the load step} 320 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MXD l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
