@@ -302,12 +302,14 @@ section 6, gives the comparison of compensations behind R22.
    * - R24
      - Low-power ground current above 45 uA in 3 of 10 mismatch samples.
      - major
-     - Four times the gate area at the same W/L in the beta-multiplier
-       pair, its low-power and full-mode copies MN17 and MN18 and the
-       second-stage diode MSD with M6. The longer copies also bring the
-       low-power nominal to 39.5 uA, and the worst of 10 samples reads
-       41.8 uA (``signoff sim signoff/ldo.toml iq --corner tt --samples
-       10 -j 2``, 2026-12-24 01:05 UTC, doc/notes/mismatch_bias.md).
+     - The low-power and full-mode copies MN17 and MN18 at L = 4 um with
+       three times the gate area, and the second-stage diode MSD with M6
+       at four times. The beta-multiplier pair stays at 4/2, because at
+       8/4 it cost 3 dB of rejection at 100 kHz, slow and cold. The
+       longer copies also bring the low-power nominal near 40 uA
+       (doc/notes/mismatch_bias.md). The low-power nominal reads 39.7 uA and the worst of 10
+       samples 44.2 uA (``signoff sim signoff/ldo.toml iq --corner tt
+       --samples 10 -j 2``, 2026-12-24 01:49 UTC).
      - iq bench, rows iq_full_mismatch and iq_low_mismatch (CI, 10
        samples at tt)
    * - R25
@@ -319,7 +321,7 @@ section 6, gives the comparison of compensations behind R22.
        gate area or more in the OTA mirror and the injector. Units
        switched at one current density were not kept, because the
        subset on in low power keeps most of one unit's spread
-       (doc/notes/mismatch_mode_offset.md). The row reads 1.89 mV in the
+       (doc/notes/mismatch_mode_offset.md). The row reads 1.73 mV in the
        same run as R24.
      - iq bench, row mode_offset_sigma (CI, 10 samples at tt)
    * - R26

@@ -20,48 +20,48 @@ C {iopin.sym} -360 -120 0 0 {name=p10 lab=IB_BST}
 C {iopin.sym} -360 -100 0 0 {name=p11 lab=nr}
 T {beta multiplier} -40 -290 0 0 0.3 0.3 {}
 T {K = 8 as separate MN2 instances, R1 sets 0.5 uA a branch. v(nr) is proportional to the core current} -40 -140 0 0 0.2 0.2 {}
-T {8/4 devices, four times the gate area of 4/2, so the Vt spread moves the 73 mV across R1 by about 2 % (sigma)} -40 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4/2 devices. At 8/4 the core passed more VIN ripple into the outputs and cost 3 dB of rejection at 100 kHz, slow and cold} -40 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=n1}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 -200 0 0 {name=MN2a l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -200 0 0 {name=MN2a l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -200 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 200 -230 0 1 {name=l6 lab=pb}
 C {lab_pin.sym} 200 -170 0 1 {name=l7 lab=nr}
 C {lab_pin.sym} 200 -200 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 -200 0 0 {name=MN2b l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -200 0 0 {name=MN2b l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -200 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 380 -230 0 1 {name=l10 lab=pb}
 C {lab_pin.sym} 380 -170 0 1 {name=l11 lab=nr}
 C {lab_pin.sym} 380 -200 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -200 0 0 {name=MN2c l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -200 0 0 {name=MN2c l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -200 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} 560 -230 0 1 {name=l14 lab=pb}
 C {lab_pin.sym} 560 -170 0 1 {name=l15 lab=nr}
 C {lab_pin.sym} 560 -200 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=MN2d l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -200 0 0 {name=MN2d l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -200 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 740 -230 0 1 {name=l18 lab=pb}
 C {lab_pin.sym} 740 -170 0 1 {name=l19 lab=nr}
 C {lab_pin.sym} 740 -200 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MN2e l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -200 0 0 {name=MN2e l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} 920 -230 0 1 {name=l22 lab=pb}
 C {lab_pin.sym} 920 -170 0 1 {name=l23 lab=nr}
 C {lab_pin.sym} 920 -200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=MN2f l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=MN2f l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -200 0 0 {name=l25 lab=n1}
 C {lab_pin.sym} 1100 -230 0 1 {name=l26 lab=pb}
 C {lab_pin.sym} 1100 -170 0 1 {name=l27 lab=nr}
 C {lab_pin.sym} 1100 -200 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -200 0 0 {name=MN2g l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -200 0 0 {name=MN2g l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -200 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 1280 -230 0 1 {name=l30 lab=pb}
 C {lab_pin.sym} 1280 -170 0 1 {name=l31 lab=nr}
 C {lab_pin.sym} 1280 -200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -200 0 0 {name=MN2h l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -200 0 0 {name=MN2h l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -200 0 0 {name=l33 lab=n1}
 C {lab_pin.sym} 1460 -230 0 1 {name=l34 lab=pb}
 C {lab_pin.sym} 1460 -170 0 1 {name=l35 lab=nr}
@@ -209,16 +209,16 @@ C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
-T {MN17 and MN18 are 2/4 and 6/4, four times the gate area and the same L as MN1, because every low-power current copies MN17} -40 1250 0 0 0.2 0.2 {}
+T {MN17 1.6/4 and MN18 4.8/4, three times the gate area, because every low-power current copies MN17. At L = 4u the copy no longer follows pm, 0.4 V above n1. The widths are set against MN1 at L = 2u, so that IB_S2 carries 0.49 uA in low power and 2.0 uA in full mode} -40 1250 0 0 0.2 0.2 {}
 T {MN22 and MN21 keep MN18 on pm until RDY in either mode. In low power pm alone charges the output gates too slowly, and RDY would release PG with no second-stage sink} -40 1190 0 0 0.2 0.2 {}
 T {R3 (4 MOhm) and the mirror gates make every output current follow a MODE edge over about 4 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1210 0 0 0.2 0.2 {}
 T {MP32 and MN23 short R3 until RDY, so the output gates follow pm while MN18 pulls it down. At ss, -20 C and 1.45 V both sit near threshold with pm at 0.6 V, so they are 3 um wide. At 0.6 um the second-stage sink arrived 0.8 us after RDY} -40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
 C {lab_pin.sym} 380 1070 0 1 {name=lMN17_d lab=pm}
 C {lab_pin.sym} 380 1130 0 1 {name=lMN17_s lab=VSS}
 C {lab_pin.sym} 380 1100 0 1 {name=lMN17_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=MN18 l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=MN18 l=4u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1100 0 0 {name=lMN18_g lab=n1}
 C {lab_pin.sym} 560 1070 0 1 {name=lMN18_d lab=xm}
 C {lab_pin.sym} 560 1130 0 1 {name=lMN18_s lab=VSS}
