@@ -302,14 +302,13 @@ section 6, gives the comparison of compensations behind R22.
    * - R24
      - Low-power ground current above 45 uA in 3 of 10 mismatch samples.
      - major
-     - The low-power and full-mode copies MN17 and MN18 at L = 4 um with
-       three times the gate area, and the second-stage diode MSD with M6
-       at four times. The beta-multiplier pair stays at 4/2, because at
-       8/4 it cost 3 dB of rejection at 100 kHz, slow and cold. The
-       longer copies also bring the low-power nominal near 40 uA
-       (doc/notes/mismatch_bias.md). The low-power nominal reads 39.7 uA and the worst of 10
-       samples 44.2 uA (``signoff sim signoff/ldo.toml iq --corner tt
-       --samples 10 -j 2``, 2026-12-24 01:49 UTC).
+     - Open. The second-stage diode MSD with M6 has four times the gate
+       area. A beta-multiplier pair at 8/4 met the row but cost 3 dB of
+       rejection at 100 kHz, slow and cold, and longer mode copies met it
+       but slowed the low-power start-up beyond 20 us, so neither was
+       kept. The design kept reads 52.6 uA in the worst of 10 samples
+       (``signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2``,
+       2026-12-24 02:07 UTC, doc/notes/mismatch_bias.md).
      - iq bench, rows iq_full_mismatch and iq_low_mismatch (CI, 10
        samples at tt)
    * - R25
@@ -321,8 +320,9 @@ section 6, gives the comparison of compensations behind R22.
        gate area or more in the OTA mirror and the injector. Units
        switched at one current density were not kept, because the
        subset on in low power keeps most of one unit's spread
-       (doc/notes/mismatch_mode_offset.md). The row reads 1.73 mV in the
-       same run as R24.
+       (doc/notes/mismatch_mode_offset.md). The row reads 2.22 mV in the
+       same run as R24, and 1.73 mV with the mode copies that R24 could
+       not keep.
      - iq bench, row mode_offset_sigma (CI, 10 samples at tt)
    * - R26
      - ``make function`` failed on a fresh clone, because the simulating

@@ -209,16 +209,16 @@ C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
-T {MN17 1.6/4 and MN18 4.8/4, three times the gate area, because every low-power current copies MN17. At L = 4u the copy no longer follows pm, 0.4 V above n1. The widths are set against MN1 at L = 2u, so that IB_S2 carries 0.49 uA in low power and 2.0 uA in full mode} -40 1250 0 0 0.2 0.2 {}
+T {MN17 and MN18 stay at L = 2u like MN1. Longer copies ran 26 % high against the 4/2 pair at tt, and narrowed to match they slowed the low-power start-up beyond 20 us at ss, -20 C} -40 1250 0 0 0.2 0.2 {}
 T {MN22 and MN21 keep MN18 on pm until RDY in either mode. In low power pm alone charges the output gates too slowly, and RDY would release PG with no second-stage sink} -40 1190 0 0 0.2 0.2 {}
 T {R3 (4 MOhm) and the mirror gates make every output current follow a MODE edge over about 4 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1210 0 0 0.2 0.2 {}
 T {MP32 and MN23 short R3 until RDY, so the output gates follow pm while MN18 pulls it down. At ss, -20 C and 1.45 V both sit near threshold with pm at 0.6 V, so they are 3 um wide. At 0.6 um the second-stage sink arrived 0.8 us after RDY} -40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1100 0 0 {name=MN17 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1100 0 0 {name=lMN17_g lab=n1}
 C {lab_pin.sym} 380 1070 0 1 {name=lMN17_d lab=pm}
 C {lab_pin.sym} 380 1130 0 1 {name=lMN17_s lab=VSS}
 C {lab_pin.sym} 380 1100 0 1 {name=lMN17_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=MN18 l=4u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 1100 0 0 {name=MN18 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1100 0 0 {name=lMN18_g lab=n1}
 C {lab_pin.sym} 560 1070 0 1 {name=lMN18_d lab=xm}
 C {lab_pin.sym} 560 1130 0 1 {name=lMN18_s lab=VSS}

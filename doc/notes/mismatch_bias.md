@@ -28,9 +28,10 @@ The ground-current figures are from `signoff sim signoff/ldo.toml iq --corner tt
 | 2, 2026-12-24 00:44 UTC | none in the bias | 39.49 / 43.03 | 134.24 / 144.09 | as run 1 |
 | 3, 2026-12-24 01:05 UTC | none in the bias | 39.49 / 41.79 | 134.24 / 143.41 | as run 1 |
 | 4, 2026-12-24 01:46 UTC | attempt 2: MN1 and MN2a to MN2h back at 4/2, the rest of attempt 1 kept | 48.05 / not run | 168.22 / not run | the copies at L = 4 um against MN1 at L = 2 um run 26 % high (MSD at 0.613 uA), so the run was stopped; figures from a schematic operating point outside sign-off, 2026-12-24 |
-| 5, 2026-12-24 01:49 UTC | attempt 3: attempt 2 with MN17 at 1.6/4 and MN18 at 4.8/4, the design kept | 39.71 / 44.18 | 134.59 / 150.16 | rejection restored (section 4) |
+| 5, 2026-12-24 01:49 UTC | attempt 3: attempt 2 with MN17 at 1.6/4 and MN18 at 4.8/4 | 39.71 / 44.18 | 134.59 / 150.16 | rejection restored (section 4), but startup_low reads 23.66 us at slow_cold against 20 us (run F of section 6), so the attempt was not kept |
+| 6, 2026-12-24 02:07 UTC | MN17 and MN18 back at 1/2 and 3/2 as merged, with MSD and M6 at 4/4 and 180/4 and the OTA and injector of the mode-offset attempt 3, the design kept | 44.73 / 52.55 | 139.90 / 161.78 | none; startup_low 19.38 us at slow_cold (run G) |
 
-In attempt 1 the low-power copy at L = 4 um came within 3 % of its ratio (MSD at 0.486 uA), which took 4.7 uA off the low-power nominal, 3.2 uA of it in M6. The low-power currents became a quarter of the full-mode ones (0.243 against 0.27 before), as the loop note's pole ratios assume. Attempt 3 keeps these currents with the core pair at L = 2 um (MSD at 0.485 and 2.00 uA, operating points of the leaf schematics at 50 uA, 2026-12-24).
+In attempt 1 the low-power copy at L = 4 um came within 3 % of its ratio (MSD at 0.486 uA), which took 4.7 uA off the low-power nominal, 3.2 uA of it in M6. The low-power currents became a quarter of the full-mode ones (0.243 against 0.27 before), as the loop note's pole ratios assume. Attempt 3 kept these currents with the core pair at L = 2 um (MSD at 0.485 and 2.00 uA, operating points of the leaf schematics at 50 uA, 2026-12-24). A copy at L = 4 um against a reference at L = 2 um does not track it over the corners, and at slow_cold the low-power currents fell far enough to slow the start-up.
 
 ## 4. Rejection
 
@@ -48,8 +49,47 @@ On the design of run 3, the psr bench read -32.72 dB at slow_cold, VIN 1.6 V (`s
 | run 3, MN17 and MN18 as merged | -33.04 |
 | run 3, MN1 and MN2a to MN2h as merged | -38.97 |
 
-With the pair back at 4/2 (attempt 2) the extracted regulator reads -35.66 dB at slow_cold, VIN 1.6 V, and -37.75 dB at tt (`signoff sim signoff/ldo.toml psr --corner tt,slow_cold --samples 0 -j 2`, 2026-12-24 01:46 UTC). PSR5
+With the pair back at 4/2 (attempt 2) the extracted regulator reads -35.66 dB at slow_cold, VIN 1.6 V, and -37.75 dB at tt (`signoff sim signoff/ldo.toml psr --corner tt,slow_cold --samples 0 -j 2`, 2026-12-24 01:46 UTC). With MN17 at 1.6/4 (attempt 3) it reads -34.28 dB at slow_cold, VIN 1.6 V (run C), and with the copies as merged (run 6) -34.51 dB (run G).
 
 ## 5. Status
 
-Both rows are met by the design kept, in run 5: iq_low_mismatch reads 44.18 uA (sample 4, lowest 36.87 uA) and iq_full_mismatch 150.16 uA (sample 4, lowest 123.75 uA). The low-power nominal of 39.71 uA leaves about 5 uA for the current limiter and the power-good comparator of the next cells (architecture, section 8.3), but the worst sample is 0.8 uA from the limit, so their ground current must be budgeted against the spread as well as the nominal. The beta-multiplier pair (MN1, 4/2) is now the largest part of that spread. Growing it needs another remedy for the rejection that it costs.
+iq_low_mismatch is missed by the design kept, with 52.55 uA in sample 3 and four samples above 45 uA (run 6), and stays in signoff/pending after three attempts. Each attempt that met it lost another row: the pair at 8/4 cost 3 dB of rejection at slow_cold, and the longer copies, narrowed to match the 4/2 pair, slowed startup_low to 23.66 us at slow_cold. iq_full_mismatch is met with 161.78 uA. The kept M6 at 180/4 runs about 5 % above its 45:1 ratio and raises the low-power nominal from 44.20 to 44.73 uA, which leaves no room for the limiter and the power-good comparator (architecture, section 8.3). The next step is a bias core with its own supply rejection (for example a cascoded PMOS mirror), so that a larger pair no longer costs rejection, and copies at the pair's own L.
+
+## 6. Other rows
+
+The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G and H on the design kept.
+
+| Run | Command, 2026-12-24 | Design |
+|---|---|---|
+| A | `signoff run signoff/ldo_core.toml -j 2`, 01:16 UTC | attempt 1, mode-offset attempt 3 |
+| B | `signoff sim signoff/ldo.toml iq psr mode_change startup bias_start --corner tt,slow_cold --samples 0 -j 2`, 01:18 UTC | attempt 1, mode-offset attempt 3 |
+| C | `signoff sim signoff/ldo.toml psr --corner tt,slow_cold --samples 0 -j 2`, 01:49 UTC (after run 5) | attempt 3 |
+| D | `signoff run signoff/ldo_core.toml -j 2`, 01:55 UTC | attempt 3 |
+| E | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 01:57 UTC | attempt 3 |
+| F | `signoff sim signoff/ldo.toml iq startup --corner slow_cold,fast_hot --samples 0 -j 2`, 02:04 UTC | attempt 3 |
+| G | `signoff sim signoff/ldo.toml startup psr --corner slow_cold --samples 0 -j 2`, 02:07 UTC | kept |
+| H | `signoff run signoff/ldo_core.toml -j 2`, 02:15 UTC, after run 6 | kept |
+
+The figures are listed below, worst case first where a row has several points. Runs E and F set MODE to 1 at every point, so only the full-mode rows of stability and gate_loop were run; the low-power points of both benches and the model bench were not run on any of these designs.
+
+| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G, H) |
+|---|---|---|---|---|
+| ldo_core sign-off (DRC, LVS, injection_gain, three planted faults) | pass | pass | pass, 298.5 x 672.0 um | pass, 298.3 x 672.0 um |
+| psr_100k (dB) | -30, and -34 for the architecture | -32.72 at slow_cold, 1.6 V | -34.28 at slow_cold, 1.6 V; -36.86 at tt, 1.6 V | -34.51 at slow_cold, 1.6 V; tt not run |
+| psr_dc (dB), stretch | -60 | -63.62 at tt, 1.6 V | -63.56 at tt, 1.6 V | -66.45 at slow_cold, 2.0 V |
+| psr_2m5 (dB), stretch | -20 | -4.45 at slow_cold, 1.6 V | -4.36 at slow_cold, 1.6 V | -4.60 at slow_cold, 1.6 V |
+| pm_full (deg), 50 uA and 20 mA, VIN 1.45 and 2.0 V | 45 | not run | 57.86 at tt, 50 uA, 2.0 V | not run |
+| gate_peak_full (dB), same points | -6 | not run | -8.02 at tt, 20 mA, 2.0 V | not run |
+| gate_loop_pm (deg), same points | 45 | not run | 63.55 at tt, 20 mA, 2.0 V; 65.94 at slow_cold | not run |
+| psr_peak (dB), same points, pending before | 0 | not run | +2.22 at tt, 20 mA, 2.0 V | not run |
+| startup_full / startup_low (us) | 20 | 11.08 / 18.77 at slow_cold | 12.49 / 23.66 at slow_cold (missed) | 11.11 / 19.38 at slow_cold |
+| overshoot_full / overshoot_low (%) | 5 | 0.012 / 0.220 at slow_cold | 0.009 / 1.174 at slow_cold | 0.011 / 0.506 at slow_cold |
+| iq_full / iq_low at slow_cold (uA), reported | none | 101.02 / 30.13 | 99.50 / 29.78 | not run |
+| iq_full / iq_low at fast_hot (uA), reported | none | not run | 179.66 / 52.40 | not run |
+| mode_excursion (mV) | 20 | 12.82 at tt, 50 uA | not run | not run |
+| mode_rdy | 0.9 | 0.9916 at slow_cold, 2 mA | not run | not run |
+| bias_startup, bias_startup_slow_ramp (us) | 5 | 0 / 0 | not run | not run |
+| ramp_overshoot (%) | 5 | 0.090 at slow_cold, low power | not run | not run |
+| pg_hold (mV) | 200 | 0.44 at tt | 0.63 at fast_hot | 0.08 at slow_cold |
+
+The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, so bias_startup, mode_change and the low-power loop points were expected to move little, but they were not run on it.

@@ -23,8 +23,8 @@ Every figure is from `signoff sim signoff/ldo.toml iq --corner tt --samples 10 -
 | 2, 2026-12-24 00:44 UTC | attempt 1 without the switched resistors, and the boost units undegenerated at 32/4, which keeps them in weak inversion in both modes, so that their error scales with g_m1 | 2.37 | 1.43 (15 seeds) | none on the ground current; the core reads 299.3 x 669.2 um |
 | 3, 2026-12-24 01:05 UTC | attempt 2 with MPX at 8/4, MPO at 32/4 and M3, M4 at 15/2.5 | 1.89 | 1.19 (15 seeds), before the M3, M4 change | node d carries 75 instead of 48 um2 of mirror gate beside C_F's 40 units; the core reads 299.3 x 672.0 um |
 
-The ground-current work later returned the beta-multiplier pair to 4/2 and set MN17 and MN18 at 1.6/4 and 4.8/4 (doc/notes/mismatch_bias.md, attempt 3), with the OTA and injector of attempt 3 here kept. Its run 5 (`signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2`, 2026-12-24 01:49 UTC) reads 1.73 mV, with samples from -1.67 to +4.05 mV and a nominal shift of +0.48 mV.
+The ground-current work later returned the beta-multiplier pair to 4/2 and tried MN17 and MN18 at 1.6/4 and 4.8/4 (doc/notes/mismatch_bias.md, attempt 3), with the OTA and injector of attempt 3 here kept. Its run 5 (`signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2`, 2026-12-24 01:49 UTC) read 1.73 mV, but those copies slowed the low-power start-up at slow_cold and were returned to 1/2 and 3/2. The design kept then reads 2.22 mV in run 6 (same command, 02:07 UTC), with samples from -3.44 to +4.33 mV and a nominal shift of +0.53 mV.
 
 ## 4. Status
 
-The row is met by the design kept, with a sigma of 1.73 mV in run 5, and the core measures 298.5 x 672.0 um. The held-code runs of section 2 on the extracted core of run 3 reproduce the sign-off samples to 0.03 mV, while the same runs on the leaf schematics read lower (1.19 mV over 15 seeds before the M3, M4 change). The extracted netlist lists its devices in another order, so a seed draws another sample there, but the gap is larger than ten samples explain, and its cause was not found. The OTA mirror M3, M4 is now the largest part. Growing it further adds gate area at node d, whose pole sets the rejection at 100 kHz.
+The row is missed by the design kept, with 2.22 mV in run 6, and stays in signoff/pending after three attempts with its best figures of 1.73 mV (run 5) and 1.89 mV (run 3), both on bias designs that were not kept. The held-code runs of section 2 on the extracted core of run 3 reproduce the sign-off samples to 0.03 mV, while the same runs on the leaf schematics read lower (1.19 mV over 15 seeds before the M3, M4 change). The extracted netlist lists its devices in another order, so a seed draws another sample there, but the gap is larger than ten samples explain, and its cause was not found. The OTA mirror M3, M4 is now the largest part. Growing it further adds gate area at node d, whose pole sets the rejection at 100 kHz.
