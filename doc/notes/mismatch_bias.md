@@ -57,7 +57,7 @@ iq_low_mismatch is missed by the design kept, with 52.55 uA in sample 3 and four
 
 ## 6. Other rows
 
-The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G and H on the design kept.
+The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G to I on the design kept.
 
 | Run | Command, 2026-12-24 | Design |
 |---|---|---|
@@ -69,19 +69,20 @@ The table below lists the other rows that were run on the extracted core after t
 | F | `signoff sim signoff/ldo.toml iq startup --corner slow_cold,fast_hot --samples 0 -j 2`, 02:04 UTC | attempt 3 |
 | G | `signoff sim signoff/ldo.toml startup psr --corner slow_cold --samples 0 -j 2`, 02:07 UTC | kept |
 | H | `signoff run signoff/ldo_core.toml -j 2`, 02:15 UTC, after run 6 | kept |
+| I | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 02:16 UTC | kept |
 
-The figures are listed below, worst case first where a row has several points. Runs E and F set MODE to 1 at every point, so only the full-mode rows of stability and gate_loop were run; the low-power points of both benches and the model bench were not run on any of these designs.
+The figures are listed below, worst case first where a row has several points. Runs E and I set MODE to 1 at every point, so only the full-mode rows of stability and gate_loop were run; the low-power points of both benches and the model bench were not run on any of these designs.
 
-| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G, H) |
+| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G to I) |
 |---|---|---|---|---|
 | ldo_core sign-off (DRC, LVS, injection_gain, three planted faults) | pass | pass | pass, 298.5 x 672.0 um | pass, 298.3 x 672.0 um |
 | psr_100k (dB) | -30, and -34 for the architecture | -32.72 at slow_cold, 1.6 V | -34.28 at slow_cold, 1.6 V; -36.86 at tt, 1.6 V | -34.51 at slow_cold, 1.6 V; tt not run |
 | psr_dc (dB), stretch | -60 | -63.62 at tt, 1.6 V | -63.56 at tt, 1.6 V | -66.45 at slow_cold, 2.0 V |
 | psr_2m5 (dB), stretch | -20 | -4.45 at slow_cold, 1.6 V | -4.36 at slow_cold, 1.6 V | -4.60 at slow_cold, 1.6 V |
-| pm_full (deg), 50 uA and 20 mA, VIN 1.45 and 2.0 V | 45 | not run | 57.86 at tt, 50 uA, 2.0 V | not run |
-| gate_peak_full (dB), same points | -6 | not run | -8.02 at tt, 20 mA, 2.0 V | not run |
-| gate_loop_pm (deg), same points | 45 | not run | 63.55 at tt, 20 mA, 2.0 V; 65.94 at slow_cold | not run |
-| psr_peak (dB), same points, pending before | 0 | not run | +2.22 at tt, 20 mA, 2.0 V | not run |
+| pm_full (deg), 50 uA and 20 mA, VIN 1.45 and 2.0 V | 45 | not run | 57.86 at tt, 50 uA, 2.0 V | 57.62 at tt, 50 uA, 2.0 V |
+| gate_peak_full (dB), same points | -6 | not run | -8.02 at tt, 20 mA, 2.0 V | -7.94 at tt, 20 mA, 2.0 V |
+| gate_loop_pm (deg), same points | 45 | not run | 63.55 at tt, 20 mA, 2.0 V; 65.94 at slow_cold | 62.20 at tt, 20 mA, 2.0 V; 64.40 at slow_cold |
+| psr_peak (dB), same points, pending before | 0 | not run | +2.22 at tt, 20 mA, 2.0 V | +2.31 at tt, 20 mA, 2.0 V |
 | startup_full / startup_low (us) | 20 | 11.08 / 18.77 at slow_cold | 12.49 / 23.66 at slow_cold (missed) | 11.11 / 19.38 at slow_cold |
 | overshoot_full / overshoot_low (%) | 5 | 0.012 / 0.220 at slow_cold | 0.009 / 1.174 at slow_cold | 0.011 / 0.506 at slow_cold |
 | iq_full / iq_low at slow_cold (uA), reported | none | 101.02 / 30.13 | 99.50 / 29.78 | not run |
@@ -92,4 +93,4 @@ The figures are listed below, worst case first where a row has several points. R
 | ramp_overshoot (%) | 5 | 0.090 at slow_cold, low power | not run | not run |
 | pg_hold (mV) | 200 | 0.44 at tt | 0.63 at fast_hot | 0.08 at slow_cold |
 
-The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, so bias_startup, mode_change and the low-power loop points were expected to move little, but they were not run on it.
+The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, so bias_startup, mode_change and the low-power loop points were expected to move little, but they were not run on it, nor was psr_100k_mismatch or any bench at fast_hot.
