@@ -57,7 +57,7 @@ iq_low_mismatch is missed by the design kept, with 52.55 uA in sample 3 and four
 
 ## 6. Other rows
 
-The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G to I on the design kept.
+The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G to J on the design kept.
 
 | Run | Command, 2026-12-24 | Design |
 |---|---|---|
@@ -70,10 +70,11 @@ The table below lists the other rows that were run on the extracted core after t
 | G | `signoff sim signoff/ldo.toml startup psr --corner slow_cold --samples 0 -j 2`, 02:07 UTC | kept |
 | H | `signoff run signoff/ldo_core.toml -j 2`, 02:15 UTC, after run 6 | kept |
 | I | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 02:16 UTC | kept |
+| J | `signoff sim signoff/ldo.toml bias_start mode_change --corner slow_cold --samples 0 -j 2`, 02:24 UTC | kept |
 
 The figures are listed below, worst case first where a row has several points. Runs E and I set MODE to 1 at every point, so only the full-mode rows of stability and gate_loop were run; the low-power points of both benches and the model bench were not run on any of these designs.
 
-| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G to I) |
+| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G to J) |
 |---|---|---|---|---|
 | ldo_core sign-off (DRC, LVS, injection_gain, three planted faults) | pass | pass | pass, 298.5 x 672.0 um | pass, 298.3 x 672.0 um |
 | psr_100k (dB) | -30, and -34 for the architecture | -32.72 at slow_cold, 1.6 V | -34.28 at slow_cold, 1.6 V; -36.86 at tt, 1.6 V | -34.51 at slow_cold, 1.6 V; tt not run |
@@ -87,10 +88,10 @@ The figures are listed below, worst case first where a row has several points. R
 | overshoot_full / overshoot_low (%) | 5 | 0.012 / 0.220 at slow_cold | 0.009 / 1.174 at slow_cold | 0.011 / 0.506 at slow_cold |
 | iq_full / iq_low at slow_cold (uA), reported | none | 101.02 / 30.13 | 99.50 / 29.78 | not run |
 | iq_full / iq_low at fast_hot (uA), reported | none | not run | 179.66 / 52.40 | not run |
-| mode_excursion (mV) | 20 | 12.82 at tt, 50 uA | not run | not run |
-| mode_rdy | 0.9 | 0.9916 at slow_cold, 2 mA | not run | not run |
-| bias_startup, bias_startup_slow_ramp (us) | 5 | 0 / 0 | not run | not run |
-| ramp_overshoot (%) | 5 | 0.090 at slow_cold, low power | not run | not run |
+| mode_excursion (mV) | 20 | 12.82 at tt, 50 uA | not run | 11.55 at slow_cold, 50 uA; tt not run |
+| mode_rdy | 0.9 | 0.9916 at slow_cold, 2 mA | not run | 0.9981 at slow_cold |
+| bias_startup, bias_startup_slow_ramp (us) | 5 | 0 / 0 | not run | 0 / 0 at slow_cold |
+| ramp_overshoot (%) | 5 | 0.090 at slow_cold, low power | not run | 0.096 at slow_cold, full mode |
 | pg_hold (mV) | 200 | 0.44 at tt | 0.63 at fast_hot | 0.08 at slow_cold |
 
-The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, so bias_startup, mode_change and the low-power loop points were expected to move little, but they were not run on it, nor was psr_100k_mismatch or any bench at fast_hot.
+The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, On it, the low-power loop points, mode_change and bias_start at tt, psr_100k_mismatch, iq at slow_cold and fast_hot, and the dc, dropout, load_step, function and model benches were not run.
