@@ -20,6 +20,7 @@ C {iopin.sym} -360 -120 0 0 {name=p10 lab=IB_BST}
 C {iopin.sym} -360 -100 0 0 {name=p11 lab=nr}
 T {beta multiplier} -40 -290 0 0 0.3 0.3 {}
 T {K = 8 as separate MN2 instances, R1 sets 0.5 uA a branch. v(nr) is proportional to the core current} -40 -140 0 0 0.2 0.2 {}
+T {4/2 devices. At 8/4 the core passed more VIN ripple into the outputs and cost 3 dB of rejection at 100 kHz, slow and cold} -40 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=n1}
@@ -208,6 +209,7 @@ C {lab_pin.sym} 1260 810 0 1 {name=l131 lab=RDY}
 C {lab_pin.sym} 1260 870 0 1 {name=l132 lab=VSS}
 T {mode switch} -40 1010 0 0 0.3 0.3 {}
 T {The output mirrors hang on pm, a second diode whose sink sets the mode. MN18 is steered to VIN in low power rather than switched off, so n1 and pb never see a MODE edge} -40 1160 0 0 0.2 0.2 {}
+T {MN17 and MN18 stay at L = 2u like MN1. Longer copies ran 26 % high against the 4/2 pair at tt, and narrowed to match they slowed the low-power start-up beyond 20 us at ss, -20 C} -40 1250 0 0 0.2 0.2 {}
 T {MN22 and MN21 keep MN18 on pm until RDY in either mode. In low power pm alone charges the output gates too slowly, and RDY would release PG with no second-stage sink} -40 1190 0 0 0.2 0.2 {}
 T {R3 (4 MOhm) and the mirror gates make every output current follow a MODE edge over about 4 us. Without it the OTA and boost legs ran ahead of the second-stage sink and moved VOUT} -40 1210 0 0 0.2 0.2 {}
 T {MP32 and MN23 short R3 until RDY, so the output gates follow pm while MN18 pulls it down. At ss, -20 C and 1.45 V both sit near threshold with pm at 0.6 V, so they are 3 um wide. At 0.6 um the second-stage sink arrived 0.8 us after RDY} -40 1230 0 0 0.2 0.2 {}
