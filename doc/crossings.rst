@@ -200,9 +200,12 @@ R_Z = 24 kOhm and C_C = 47 units. It ends in SIGNOFF FAIL, because
 psr_peak and psr_peak_low miss and were not yet listed in
 signoff/pending, and because the rows of the three earlier misses, now
 met, were still listed there. The pending list has since been brought in
-line with the run, under the key ldo_crossings. The run was not repeated
-after that change, so a verdict of SIGNOFF OPEN is expected but has not
-been seen.
+line with the run, under the key ldo_crossings. The same configuration was run
+again after that change (started on 2026-12-24 at 01:34 UTC, -j 2, 60
+minutes), on the same circuit, and ended in SIGNOFF OPEN with psr_peak
+and psr_peak_low open. The sizes changed later for mismatch in ldo_bias,
+ldo_ota, ldo_stage2 and ldo_injector (doc/notes/mismatch_bias.md) have
+not been run at the crossings.
 
 The two misses of the earlier run (``signoff run
 crossings/ldo_crossings.toml -j 3``, 2026-12-23, 15:34 UTC) are mended by
