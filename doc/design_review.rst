@@ -292,7 +292,10 @@ section 6, gives the comparison of compensations behind R22.
        both ends of VIN (``signoff sim signoff/ldo.toml gate_loop``,
        extracted core, 2026-12-23).
        The supply-gain peak stays near +5 dB, because C_C returns PG to
-       node a (doc/notes/loop_gate_loop.md); psr_peak stays open.
+       node a (doc/notes/loop_gate_loop.md); psr_peak stays open. In low
+       power the peak moved down to 4.6 MHz, and the function row at
+       slow_cold rose from 13.2 to 21.5 mV; the longer M6 of R24 brings
+       it to 19.8 mV (doc/notes/function_low_power_ripple.md).
      - gate_loop bench, rows gate_loop_pm, gate_loop_pm_low, psr_peak and
        psr_peak_low (CI); gate_peak rows (CI)
    * - R23
@@ -312,23 +315,23 @@ section 6, gives the comparison of compensations behind R22.
        area. A beta-multiplier pair at 8/4 met the row but cost 3 dB of
        rejection at 100 kHz, slow and cold, and longer mode copies met it
        but slowed the low-power start-up beyond 20 us, so neither was
-       kept. The design kept reads 52.6 uA in the worst of 10 samples
-       (``signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2``,
-       2026-12-24 02:07 UTC, doc/notes/mismatch_bias.md).
+       kept. The design kept reads 48.0 uA in the worst of 10 samples
+       (``signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 3``,
+       2026-12-24 03:06 UTC, doc/notes/mismatch_bias.md).
      - iq bench, rows iq_full_mismatch and iq_low_mismatch (CI, 10
        samples at tt)
    * - R25
      - The output moves between the modes by sigma 6 mV after a
        full-mode trim.
      - major
-     - Boost sinks undegenerated in weak inversion (32/4), so that their
-       error scales with the pair's g_m in both modes, and four times the
-       gate area or more in the OTA mirror and the injector. Units
-       switched at one current density were not kept, because the
-       subset on in low power keeps most of one unit's spread
-       (doc/notes/mismatch_mode_offset.md). The row reads 2.22 mV in the
-       same run as R24, and 1.73 mV with the mode copies that R24 could
-       not keep.
+     - Open. Undegenerated boost sinks in weak inversion (32/4), a larger
+       OTA mirror (15/2.5) and a larger injector at L = 4 um took the row
+       to 2.22 mV, but let the 2.5 MHz ripple through (function 25.6 mV
+       at tt and 20.1 mV at slow_cold against 20 mV), so the OTA and the
+       injector keep their sizes. Units switched at one current density
+       were not kept, because the subset on in low power keeps most of
+       one unit's spread (doc/notes/mismatch_mode_offset.md). The row
+       reads 5.81 mV in the same run as R24, against 4.24 mV before.
      - iq bench, row mode_offset_sigma (CI, 10 samples at tt)
    * - R26
      - ``make function`` failed on a fresh clone, because the simulating

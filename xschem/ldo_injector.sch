@@ -15,12 +15,12 @@ C {iopin.sym} -380 -340 0 0 {name=p5 lab=IB_INJ}
 C {iopin.sym} -380 -320 0 0 {name=p6 lab=IB_CG}
 C {ipin.sym} -380 -300 0 0 {name=p7 lab=EN}
 T {sink bias} -20 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MB1 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l1 lab=IB_INJ}
 C {lab_pin.sym} 320 -300 0 0 {name=l2 lab=IB_INJ}
 C {lab_pin.sym} 360 -270 0 1 {name=l3 lab=SB1}
 C {lab_pin.sym} 360 -300 0 1 {name=l4 lab=VSS}
-T {unit: 1 uA over 160 kOhm, 8/4 for a low Vdsat and 1.2 mV of Vt spread} 380 -260 0 0 0.2 0.2 {}
+T {unit: 1 uA over 160 kOhm, 4/2 for a low Vdsat} 380 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 680 -300 0 0 {name=RB1 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -330 0 0 {name=l5 lab=SB1}
 C {lab_pin.sym} 680 -270 0 0 {name=l6 lab=SB1M}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 320 100 0 0 {name=l22 lab=IB_CG}
 C {lab_pin.sym} 360 130 0 1 {name=l23 lab=CGS}
 C {lab_pin.sym} 360 100 0 1 {name=l24 lab=VSS}
 T {takes s C_B VIN out of I_B} 380 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MSK l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MSK l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 70 0 1 {name=l25 lab=CGS}
 C {lab_pin.sym} 660 100 0 0 {name=l26 lab=IB_INJ}
 C {lab_pin.sym} 700 130 0 1 {name=l27 lab=SK1}
@@ -69,36 +69,35 @@ C {lab_pin.sym} 860 130 0 0 {name=l30 lab=SK1M}
 C {sg13g2_pr/rhigh.sym} 1040 100 0 0 {name=RK2 w=0.5e-6 l=25e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 70 0 0 {name=l31 lab=SK1M}
 C {lab_pin.sym} 1040 130 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 0 {name=MPX l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 0 {name=MPX l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 130 0 1 {name=l33 lab=X}
 C {lab_pin.sym} 1200 100 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 1240 70 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 1240 100 0 1 {name=l36 lab=VIN}
 T {output, N = 4} -20 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPO l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPO l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l37 lab=A}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=X}
 C {lab_pin.sym} 20 270 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l40 lab=VIN}
 T {sources N (I_B - s C_B VIN) into a} 40 340 0 0 0.2 0.2 {}
-T {MPX 8/4 and MPO 32/4, because N multiplies their mismatch at a} 40 360 0 0 0.2 0.2 {}
 T {four sink units return the 4 uA DC part; degenerated so that their mismatch stays small at a} 340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=MNO1 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=MNO1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 270 0 1 {name=l41 lab=A}
 C {lab_pin.sym} 320 300 0 0 {name=l42 lab=IB_INJ}
 C {lab_pin.sym} 360 330 0 1 {name=l43 lab=SO1}
 C {lab_pin.sym} 360 300 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 300 0 0 {name=MNO2 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 300 0 0 {name=MNO2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 270 0 1 {name=l45 lab=A}
 C {lab_pin.sym} 500 300 0 0 {name=l46 lab=IB_INJ}
 C {lab_pin.sym} 540 330 0 1 {name=l47 lab=SO2}
 C {lab_pin.sym} 540 300 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MNO3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MNO3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l49 lab=A}
 C {lab_pin.sym} 680 300 0 0 {name=l50 lab=IB_INJ}
 C {lab_pin.sym} 720 330 0 1 {name=l51 lab=SO3}
 C {lab_pin.sym} 720 300 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MNO4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MNO4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 270 0 1 {name=l53 lab=A}
 C {lab_pin.sym} 860 300 0 0 {name=l54 lab=IB_INJ}
 C {lab_pin.sym} 900 330 0 1 {name=l55 lab=SO4}

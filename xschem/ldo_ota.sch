@@ -43,43 +43,58 @@ C {lab_pin.sym} 360 -70 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 360 -100 0 1 {name=l16 lab=VSS}
 T {3:2, 3 uA full, 0.75 uA low power} 380 -60 0 0 0.2 0.2 {}
 T {mirror load} 660 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -100 0 0 {name=M3 l=2.5u w=15u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -100 0 0 {name=M3 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -70 0 1 {name=l17 lab=D}
 C {lab_pin.sym} 1000 -100 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 1040 -130 0 1 {name=l19 lab=VIN}
 C {lab_pin.sym} 1040 -100 0 1 {name=l20 lab=VIN}
 T {diode node d, C_F lands here} 1060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M4 l=2.5u w=15u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M4 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l21 lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 20 70 0 1 {name=l23 lab=VIN}
 C {lab_pin.sym} 20 100 0 1 {name=l24 lab=VIN}
-T {W/L 6 sets the current density that M5 matches, 15/2.5 for a small offset} 40 140 0 0 0.2 0.2 {}
+T {1 uA/um, matched by the second stage} 40 140 0 0 0.2 0.2 {}
 T {mirror boost} 320 40 0 0 0.3 0.3 {}
-T {4 uA a unit. 32/4 keeps it in weak inversion in both modes, so its offset at the input does not move with MODE. A source resistor would add a mismatch that does. 4 uA rather than 2 raises the C_F pole at d for the load step} 320 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MXD l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one unit is 4 uA over 40 kOhm; the drop keeps sink mismatch small at a and d. 4 uA rather than 2 raises the C_F pole at d for the load step} 320 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MXD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=lMXD_d lab=IB_BST}
 C {lab_pin.sym} -20 200 0 0 {name=lMXD_g lab=IB_BST}
-C {lab_pin.sym} 20 230 0 1 {name=lMXD_s lab=VSS}
+C {lab_pin.sym} 20 230 0 1 {name=lMXD_s lab=SXD}
 C {lab_pin.sym} 20 200 0 1 {name=lMXD_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 200 0 0 {name=MX1A l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=RXD w=0.5e-6 l=12.5e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=lRXD_p lab=SXD}
+C {lab_pin.sym} 0 430 0 0 {name=lRXD_m lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 200 0 0 {name=MX1A l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 170 0 1 {name=lMX1A_d lab=D}
 C {lab_pin.sym} 320 200 0 0 {name=lMX1A_g lab=IB_BST}
-C {lab_pin.sym} 360 230 0 1 {name=lMX1A_s lab=VSS}
+C {lab_pin.sym} 360 230 0 1 {name=lMX1A_s lab=SX1A}
 C {lab_pin.sym} 360 200 0 1 {name=lMX1A_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=MX2A l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 340 400 0 0 {name=RX1A w=0.5e-6 l=12.5e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 370 0 0 {name=lRX1A_p lab=SX1A}
+C {lab_pin.sym} 340 430 0 0 {name=lRX1A_m lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=MX2A l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=lMX2A_d lab=A}
 C {lab_pin.sym} 660 200 0 0 {name=lMX2A_g lab=IB_BST}
-C {lab_pin.sym} 700 230 0 1 {name=lMX2A_s lab=VSS}
+C {lab_pin.sym} 700 230 0 1 {name=lMX2A_s lab=SX2A}
 C {lab_pin.sym} 700 200 0 1 {name=lMX2A_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 200 0 0 {name=MX2B l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 680 400 0 0 {name=RX2A w=0.5e-6 l=12.5e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 370 0 0 {name=lRX2A_p lab=SX2A}
+C {lab_pin.sym} 680 430 0 0 {name=lRX2A_m lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 200 0 0 {name=MX2B l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 1 {name=lMX2B_d lab=A}
 C {lab_pin.sym} 1000 200 0 0 {name=lMX2B_g lab=IB_BST}
-C {lab_pin.sym} 1040 230 0 1 {name=lMX2B_s lab=VSS}
+C {lab_pin.sym} 1040 230 0 1 {name=lMX2B_s lab=SX2B}
 C {lab_pin.sym} 1040 200 0 1 {name=lMX2B_b lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MX1B l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1020 400 0 0 {name=RX2B w=0.5e-6 l=12.5e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=lRX2B_p lab=SX2B}
+C {lab_pin.sym} 1020 430 0 0 {name=lRX2B_m lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MX1B l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 170 0 1 {name=lMX1B_d lab=D}
 C {lab_pin.sym} 1340 200 0 0 {name=lMX1B_g lab=IB_BST}
-C {lab_pin.sym} 1380 230 0 1 {name=lMX1B_s lab=VSS}
+C {lab_pin.sym} 1380 230 0 1 {name=lMX1B_s lab=SX1B}
 C {lab_pin.sym} 1380 200 0 1 {name=lMX1B_b lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1360 400 0 0 {name=RX1B w=0.5e-6 l=12.5e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 370 0 0 {name=lRX1B_p lab=SX1B}
+C {lab_pin.sym} 1360 430 0 0 {name=lRX1B_m lab=VSS}
 T {8 uA on d and on a, equal, so no offset} 340 480 0 0 0.2 0.2 {}

@@ -29,7 +29,9 @@ The ground-current figures are from `signoff sim signoff/ldo.toml iq --corner tt
 | 3, 2026-12-24 01:05 UTC | none in the bias | 39.49 / 41.79 | 134.24 / 143.41 | as run 1 |
 | 4, 2026-12-24 01:46 UTC | attempt 2: MN1 and MN2a to MN2h back at 4/2, the rest of attempt 1 kept | 48.05 / not run | 168.22 / not run | the copies at L = 4 um against MN1 at L = 2 um run 26 % high (MSD at 0.613 uA), so the run was stopped; figures from a schematic operating point outside sign-off, 2026-12-24 |
 | 5, 2026-12-24 01:49 UTC | attempt 3: attempt 2 with MN17 at 1.6/4 and MN18 at 4.8/4 | 39.71 / 44.18 | 134.59 / 150.16 | rejection restored (section 4), but startup_low reads 23.66 us at slow_cold against 20 us (run F of section 6), so the attempt was not kept |
-| 6, 2026-12-24 02:07 UTC | MN17 and MN18 back at 1/2 and 3/2 as merged, with MSD and M6 at 4/4 and 180/4 and the OTA and injector of the mode-offset attempt 3, the design kept | 44.73 / 52.55 | 139.90 / 161.78 | none; startup_low 19.38 us at slow_cold (run G) |
+| 6, 2026-12-24 02:07 UTC | MN17 and MN18 back at 1/2 and 3/2 as merged, with MSD and M6 at 4/4 and 180/4 and the OTA and injector of the mode-offset attempt 3 | 44.73 / 52.55 | 139.90 / 161.78 | none; startup_low 19.38 us at slow_cold (run G) |
+| 7, 2026-12-24 02:52 UTC, -j 4 | run 6 with the injector returned to its sizes as merged (doc/notes/mismatch_mode_offset.md, section 3) | 44.73 / 47.66 | 139.89 / 156.96 | function at tt 16.55 mV against 25.63 mV with the injector of run 6 (leaf schematics) |
+| 8, 2026-12-24 03:06 UTC, -j 3 | run 7 with the OTA returned to its sizes as merged (doc/notes/function_low_power_ripple.md), the design kept | 44.70 / 47.97 | 139.70 / 148.37 | function at slow_cold 19.84 mV against 20.09 mV with the OTA of run 6; mode_offset_sigma 5.81 mV |
 
 In attempt 1 the low-power copy at L = 4 um came within 3 % of its ratio (MSD at 0.486 uA), which took 4.7 uA off the low-power nominal, 3.2 uA of it in M6. The low-power currents became a quarter of the full-mode ones (0.243 against 0.27 before), as the loop note's pole ratios assume. Attempt 3 kept these currents with the core pair at L = 2 um (MSD at 0.485 and 2.00 uA, operating points of the leaf schematics at 50 uA, 2026-12-24). A copy at L = 4 um against a reference at L = 2 um does not track it over the corners, and at slow_cold the low-power currents fell far enough to slow the start-up.
 
@@ -53,11 +55,11 @@ With the pair back at 4/2 (attempt 2) the extracted regulator reads -35.66 dB at
 
 ## 5. Status
 
-iq_low_mismatch is missed by the design kept, with 52.55 uA in sample 3 and four samples above 45 uA (run 6), and stays in signoff/pending after three attempts. Each attempt that met it lost another row: the pair at 8/4 cost 3 dB of rejection at slow_cold, and the longer copies, narrowed to match the 4/2 pair, slowed startup_low to 23.66 us at slow_cold. iq_full_mismatch is met with 161.78 uA. The kept M6 at 180/4 runs about 5 % above its 45:1 ratio and raises the low-power nominal from 44.20 to 44.73 uA, which leaves no room for the limiter and the power-good comparator (architecture, section 8.3). The next step is a bias core with its own supply rejection (for example a cascoded PMOS mirror), so that a larger pair no longer costs rejection, and copies at the pair's own L.
+iq_low_mismatch is missed by the design kept, with 47.97 uA in sample 3 and two samples above 45 uA (run 8), and stays in signoff/pending after three attempts. Each attempt that met it lost another row: the pair at 8/4 cost 3 dB of rejection at slow_cold, and the longer copies, narrowed to match the 4/2 pair, slowed startup_low to 23.66 us at slow_cold. iq_full_mismatch is met with 148.37 uA (run 8). The kept M6 at 180/4 runs about 5 % above its 45:1 ratio and raises the low-power nominal from 44.20 to 44.73 uA, which leaves no room for the limiter and the power-good comparator (architecture, section 8.3). The next step is a bias core with its own supply rejection (for example a cascoded PMOS mirror), so that a larger pair no longer costs rejection, and copies at the pair's own L.
 
 ## 6. Other rows
 
-The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G to J on the design kept.
+The table below lists the other rows that were run on the extracted core after these changes, each with its run. Runs A and B were made on the design of attempt 1 (beta-multiplier pair at 8/4, MN17 at 2/4), runs C to F on that of attempt 3, and runs G to J on the design of run 6, whose injector and OTA were later returned to their sizes as merged.
 
 | Run | Command, 2026-12-24 | Design |
 |---|---|---|
@@ -67,14 +69,14 @@ The table below lists the other rows that were run on the extracted core after t
 | D | `signoff run signoff/ldo_core.toml -j 2`, 01:55 UTC | attempt 3 |
 | E | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 01:57 UTC | attempt 3 |
 | F | `signoff sim signoff/ldo.toml iq startup --corner slow_cold,fast_hot --samples 0 -j 2`, 02:04 UTC | attempt 3 |
-| G | `signoff sim signoff/ldo.toml startup psr --corner slow_cold --samples 0 -j 2`, 02:07 UTC | kept |
-| H | `signoff run signoff/ldo_core.toml -j 2`, 02:15 UTC, after run 6 | kept |
-| I | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 02:16 UTC | kept |
-| J | `signoff sim signoff/ldo.toml bias_start mode_change --corner slow_cold --samples 0 -j 2`, 02:24 UTC | kept |
+| G | `signoff sim signoff/ldo.toml startup psr --corner slow_cold --samples 0 -j 2`, 02:07 UTC | run 6 |
+| H | `signoff run signoff/ldo_core.toml -j 2`, 02:15 UTC, after run 6 | run 6 |
+| I | `signoff sim signoff/ldo.toml stability gate_loop --corner tt,slow_cold --samples 0 --at mode=1 --at iload=5e-5,2e-2 --at vdd=1.45,2.0 -j 2`, 02:16 UTC | run 6 |
+| J | `signoff sim signoff/ldo.toml bias_start mode_change --corner slow_cold --samples 0 -j 2`, 02:24 UTC | run 6 |
 
 The figures are listed below, worst case first where a row has several points. Runs E and I set MODE to 1 at every point, so only the full-mode rows of stability and gate_loop were run; the low-power points of both benches and the model bench were not run on any of these designs.
 
-| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Kept (runs G to J) |
+| Row | Limit | Attempt 1 (runs A, B) | Attempt 3 (runs C to F) | Run 6 (runs G to J) |
 |---|---|---|---|---|
 | ldo_core sign-off (DRC, LVS, injection_gain, three planted faults) | pass | pass | pass, 298.5 x 672.0 um | pass, 298.3 x 672.0 um |
 | psr_100k (dB) | -30, and -34 for the architecture | -32.72 at slow_cold, 1.6 V | -34.28 at slow_cold, 1.6 V; -36.86 at tt, 1.6 V | -34.51 at slow_cold, 1.6 V; tt not run |
@@ -94,4 +96,4 @@ The figures are listed below, worst case first where a row has several points. R
 | ramp_overshoot (%) | 5 | 0.090 at slow_cold, low power | not run | 0.096 at slow_cold, full mode |
 | pg_hold (mV) | 200 | 0.44 at tt | 0.63 at fast_hot | 0.08 at slow_cold |
 
-The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged, On it, the low-power loop points, mode_change and bias_start at tt, psr_100k_mismatch, iq at slow_cold and fast_hot, and the dc, dropout, load_step, function and model benches were not run.
+The ground-current rows hold at tt only, so the fast_hot figures are reported, not judged. The kept design has the bias core and copies of the design as merged. On it, the low-power loop points, mode_change and bias_start at tt, psr_100k_mismatch, iq at slow_cold and fast_hot, and the dc, dropout, load_step, function and model benches were not run.

@@ -25,6 +25,10 @@ Every figure is from `signoff sim signoff/ldo.toml iq --corner tt --samples 10 -
 
 The ground-current work later returned the beta-multiplier pair to 4/2 and tried MN17 and MN18 at 1.6/4 and 4.8/4 (doc/notes/mismatch_bias.md, attempt 3), with the OTA and injector of attempt 3 here kept. Its run 5 (`signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 2`, 2026-12-24 01:49 UTC) read 1.73 mV, but those copies slowed the low-power start-up at slow_cold and were returned to 1/2 and 3/2. The design kept then reads 2.22 mV in run 6 (same command, 02:07 UTC), with samples from -3.44 to +4.33 mV and a nominal shift of +0.53 mV.
 
+The injector of attempt 3 (MB1, MSK and MNO1 to MNO4 at 8/4, MPX at 8/4, MPO at 32/4) was then returned to its sizes as merged, because its slower mirror lets the supply ripple at 2.5 MHz through. The function bench, with its 50 mVpp triangle at 2.5 MHz on VIN, read 25.63 mV at tt against 20 mV on copies of the project with the leaf schematics, and 13.72 mV with the injector alone returned (`signoff sim signoff/ldo.toml function --corner tt --schematic -j 2`, 2026-12-24 02:48 UTC). The OTA and the second stage returned one at a time gave 24.66 and 27.67 mV. On the design kept, with that injector, the row reads 3.28 mV (`signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 4`, extracted core, 2026-12-24 02:52 UTC), and function reads 16.55 mV at tt (`signoff sim signoff/ldo.toml function --corner tt -j 1`, same time).
+
+The OTA of attempt 3 was then returned to its sizes as merged as well, because with it the function bench read 20.09 mV at slow_cold against 20 mV, and 19.84 mV without it (doc/notes/function_low_power_ripple.md). With the OTA and the injector as merged and the second stage of doc/notes/mismatch_bias.md (MSD 4/4, M6 180/4), the row reads 5.81 mV (`signoff sim signoff/ldo.toml iq --corner tt --samples 10 -j 3`, extracted core, 2026-12-24 03:06 UTC), more than the 4.24 mV of the design as merged.
+
 ## 4. Status
 
-The row is missed by the design kept, with 2.22 mV in run 6, and stays in signoff/pending after three attempts with its best figures of 1.73 mV (run 5) and 1.89 mV (run 3), both on bias designs that were not kept. The held-code runs of section 2 on the extracted core of run 3 reproduce the sign-off samples to 0.03 mV, while the same runs on the leaf schematics read lower (1.19 mV over 15 seeds before the M3, M4 change). The extracted netlist lists its devices in another order, so a seed draws another sample there, but the gap is larger than ten samples explain, and its cause was not found. The OTA mirror M3, M4 is now the largest part. Growing it further adds gate area at node d, whose pole sets the rejection at 100 kHz.
+The row is missed by the design kept, with 5.81 mV in the run of 03:06 UTC (3.28 mV at 02:52 UTC with the OTA of attempt 3, 2.22 mV in run 6 with its injector as well), and stays in signoff/pending after three attempts with its best figures of 1.73 mV (run 5) and 1.89 mV (run 3), both on bias designs that were not kept. The held-code runs of section 2 on the extracted core of run 3 reproduce the sign-off samples to 0.03 mV, while the same runs on the leaf schematics read lower (1.19 mV over 15 seeds before the M3, M4 change). The extracted netlist lists its devices in another order, so a seed draws another sample there, but the gap is larger than ten samples explain, and its cause was not found. The OTA mirror M3, M4 and the injector's mirror and sinks are now the largest parts, and the injector cannot grow at its present L without losing the rejection at 2.5 MHz. Growing it further adds gate area at node d, whose pole sets the rejection at 100 kHz.
