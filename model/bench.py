@@ -186,19 +186,23 @@ op
 # follow. The bank's plates (VIN_CB) are driven apart from VIN, so that
 # the injector's current is read on its own.
 
-def core_subckt():
+def subckt(name):
     with open(NETLIST) as handle:
         text = handle.read()
-    match = re.search(r"^\.subckt ldo_core (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
-        fail(f"no ldo_core in {NETLIST}")
-    body = match.group(2)
+        fail(f"no {name} in {NETLIST}")
+    return match.group(1), match.group(2)
+
+
+def core_subckt():
+    pins, body = subckt("ldo_core")
     for net in CORE_NETS.values():
         if not re.search(rf"\s{net}\s", body):
             fail(f"the extracted core has no net {net}")
     devices = [line.split() for line in body.splitlines()
                if line[:1].upper() == "X" and re.search(r"sg13_hv_[np]mos", line)]
-    ports = match.group(1) + " " + " ".join(CORE_NETS.values())
+    ports = pins + " " + " ".join(CORE_NETS.values())
     return f".subckt ldo_core_held {ports}{body}.ends ldo_core_held\n", devices
 
 
@@ -309,15 +313,11 @@ op
 # C_X of the pass stage on its own, so that the model holds it apart
 # from the device's C_gd
 def pass_capacitors():
-    with open(NETLIST) as handle:
-        text = handle.read()
-    match = re.search(r"^\.subckt ldo_pass (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        fail(f"no ldo_pass in {NETLIST}")
-    units = [line for line in match.group(2).splitlines() if re.search(r"\scap_cmim\s", line)]
+    pins, body = subckt("ldo_pass")
+    units = [line for line in body.splitlines() if re.search(r"\scap_cmim\s", line)]
     if not units:
         fail("ldo_pass has no C_X units")
-    return "\n".join([f".subckt ldo_pass_cx {match.group(1).strip()}"] + units + [".ends ldo_pass_cx"])
+    return "\n".join([f".subckt ldo_pass_cx {pins.strip()}"] + units + [".ends ldo_pass_cx"])
 
 
 def probe_run(vin, pass_vg, vout):
