@@ -52,11 +52,12 @@ was removed.
 3. Loop gain at typical
 -----------------------
 
-The stability bench of the sign-off run gives the same margins at every
-row load point (50.1 degrees at 50 uA in full mode, 76.3 degrees at 50 uA
-in low power, and more elsewhere). The table below gives the loop gain broken at the feedback tap by double
-injection, at tt, 27 C, VIN 1.8 V, mid trim codes. It was made by
-tools/loop_bode.py, which also draws the figure.
+The table below gives the loop gain broken at the feedback tap by double
+injection, at tt, 27 C, VIN 1.8 V, mid trim codes, on the leaf
+schematics with C_X in ldo_pass. It was made by tools/loop_bode.py on
+2026-12-24, which also draws the figure. The sign-off stability bench
+gives the margins of every row point at each corner and both ends of
+VIN.
 
 .. list-table::
    :header-rows: 1
@@ -69,48 +70,49 @@ tools/loop_bode.py, which also draws the figure.
      - Highest gain above 5 MHz (dB)
    * - full
      - 50 uA
-     - 1.27
-     - 50
-     - 24.0
-     - -20.8
+     - 1.26
+     - 59
+     - 23.9
+     - -15.1
    * - full
      - 2 mA
-     - 1.66
-     - 98
-     - 24.1
-     - -6.9
+     - 1.58
+     - 94
+     - 24.0
+     - -7.9
    * - full
      - 20 mA
-     - 1.62
-     - 101
-     - 24.0
-     - -4.9
+     - 1.57
+     - 95
+     - 23.9
+     - -8.1
    * - low power
      - 50 uA
-     - 0.47
-     - 76
-     - 13.1
-     - -36.1
+     - 0.52
+     - 73
+     - 14.1
+     - -31.4
    * - low power
      - 500 uA
-     - 0.46
-     - 95
-     - 13.1
-     - -17.3
+     - 0.58
+     - 90
+     - 15.1
+     - -18.3
    * - low power
      - 2 mA
-     - 0.46
-     - 96
-     - 13.1
-     - -9.2
+     - 0.52
+     - 92
+     - 14.1
+     - -18.9
 
 .. image:: figures/loop_bode.png
 
-At 20 mA a resonance of the gate loop near 25 MHz rises to -4.9 dB. A
-larger R_Z raises the margin at 50 uA but lifts this peak above 0 dB,
-so R_Z = 13 kOhm is a compromise between the two ends. The sign-off
-stability bench prints the margin at every downward crossing, so a peak
-that reaches 0 dB at a corner is seen there.
+The margin is least at 50 uA in full mode, where the pass device's g_m
+is smallest and C_X slows PG the most. Above 5 MHz the loop gain stays
+at -8 dB or less, because the gate loop is held below the PG pole by
+C_X (section 6). The sign-off stability bench prints the margin at every
+downward crossing, so a peak that reaches 0 dB at a corner is seen
+there.
 
 4. Rejection at 100 kHz
 -----------------------
