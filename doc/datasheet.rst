@@ -201,8 +201,8 @@ the high-impedance nodes a, d and CGS carry top plates only. Every
 high-impedance track runs between VSS shields. DRC, LVS and the
 injection gain of the drawn core are judged by `signoff run
 signoff/ldo_core.toml`, whose figures are in section 4. The core
-measures 303.3 um by 674.8 um (0.205 mm2, figure ldo_core.area_um2 of
-the clean-clone CI run of 2026-12-23 16:08 UTC).
+measures 303.3 um by 672.0 um (0.204 mm2, figure ldo_core.area_um2 of
+the clean-clone CI run of 2026-12-24 03:12 UTC).
 
 .. image:: figures/ldo_core.png
 

@@ -38,29 +38,33 @@ are kept in doc/notes/.
 <!-- results: begin, written by tools/results_table.py -->
 
 The main rows are given below from the run of doc/results.md, the
-clean-clone CI run (.ci/run) of 2026-12-23 16:08 UTC, whose verdicts
+clean-clone CI run (.ci/run) of 2026-12-24 03:12 UTC, whose verdicts
 were OPEN for signoff/ldo.toml and PASS for signoff/ldo_core.toml. The
 figure is the worst point of the row at its worst corner, and the worst
 sample is the worst of the row's mismatch samples at tt.
 
 | Row | Limit | Worst corner | Figure | Worst sample | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function | at most 20 mV | slow_cold | 13.17 mV | not sampled | ldo_core extracted | met |
-| vout_trimmed_min | at least 1.18 V | fast_hot | 1.198 V | 1.188 V | ldo_core extracted | met |
-| vout_trimmed_max | at most 1.22 V | slow_cold | 1.203 V | 1.206 V | ldo_core extracted | met |
-| dropout_error | at most 1.5 % | fast_hot | 0.16 % | not sampled | ldo_core extracted | met |
-| psr_100k | at most -30 dB | slow_cold | -34.81 dB | -34.95 dB | ldo_core extracted | met |
-| pm_full | at least 45 deg | fast_hot | 45.12 deg | not sampled | ldo_core extracted | met |
-| pm_low | at least 45 deg | fast_hot | 72.85 deg | not sampled | ldo_core extracted | met |
-| gate_peak_full | at most -6 dB | fast_hot | -0.928 dB | not sampled | ldo_core extracted | open |
-| gate_peak_low | at most -6 dB | fast_hot | -5.641 dB | not sampled | ldo_core extracted | open |
-| undershoot | at most 200 mV | fast_hot | 180.1 mV | not sampled | ldo_core extracted | met |
-| iq_full | at most 180 uA | tt | 137.4 uA | not sampled | ldo_core extracted | met |
-| iq_low | at most 45 uA | tt | 44.2 uA | not sampled | ldo_core extracted | met |
-| startup_full | at most 20 us | slow_cold | 11.09 us | not sampled | ldo_core extracted | met |
-| startup_low | at most 20 us | slow_cold | 18.13 us | not sampled | ldo_core extracted | met |
-| model_psr | at most 3 dB | fast_hot | 4.443 dB | not sampled | model, ldo_core extracted | open |
-| injection_gain | at least 1500 nA/V, at most 2250 nA/V | slow_cold | 2074 nA/V | not sampled | ldo_core extracted | met |
+| function | at most 20 mV | slow_cold | 19.84 mV | not sampled | ldo_core extracted | met |
+| vout_trimmed_min | at least 1.18 V | fast_hot | 1.199 V | 1.19 V | ldo_core extracted | met |
+| vout_trimmed_max | at most 1.22 V | slow_cold | 1.203 V | 1.211 V | ldo_core extracted | met |
+| dropout_error | at most 1.5 % | fast_hot | 0.1533 % | not sampled | ldo_core extracted | met |
+| psr_100k | at most -30 dB | slow_cold | -34.55 dB | -33.45 dB | ldo_core extracted | met |
+| pm_full | at least 45 deg | fast_hot | 47.29 deg | not sampled | ldo_core extracted | met |
+| pm_low | at least 45 deg | fast_hot | 63.21 deg | not sampled | ldo_core extracted | met |
+| gate_peak_full | at most -6 dB | fast_hot | -8.039 dB | not sampled | ldo_core extracted | met |
+| gate_peak_low | at most -6 dB | slow_cold | -8.406 dB | not sampled | ldo_core extracted | met |
+| gate_loop_pm | at least 45 deg | fast_hot | 48.67 deg | not sampled | ldo_core extracted | met |
+| gate_loop_pm_low | at least 45 deg | fast_hot | 50.68 deg | not sampled | ldo_core extracted | met |
+| psr_peak | at most 0 dB | slow_cold | 5.53 dB | not sampled | ldo_core extracted | open |
+| psr_peak_low | at most 0 dB | slow_cold | 1.911 dB | not sampled | ldo_core extracted | open |
+| undershoot | at most 200 mV | fast_hot | 128.4 mV | not sampled | ldo_core extracted | met |
+| iq_full | at most 180 uA | tt | 139.7 uA | 148.4 uA | ldo_core extracted | met |
+| iq_low | at most 45 uA | tt | 44.7 uA | 47.97 uA | ldo_core extracted | met, samples open |
+| startup_full | at most 20 us | slow_cold | 11.03 us | not sampled | ldo_core extracted | met |
+| startup_low | at most 20 us | slow_cold | 18.17 us | not sampled | ldo_core extracted | met |
+| model_psr | at most 3 dB | tt | 0.258 dB | not sampled | model, ldo_core extracted | met |
+| injection_gain | at least 1500 nA/V, at most 2250 nA/V | slow_cold | 2075 nA/V | not sampled | ldo_core extracted | met |
 
 Every cell that the Netlist column does not name as extracted
 (ldo_divider, ldo_pass) is simulated from its schematic. A model row

@@ -21,4 +21,4 @@ The bank's step is the same in every sample, so the injector and its mirror are 
 
 ## 3. Status
 
-No attempt was made. The row stays open in the pending list with the tt figure.
+No attempt was made. With the longer second-stage sink M6 kept for the ground current (doc/notes/mismatch_bias.md), the clean-clone CI run of 2026-12-24 03:12 UTC reads -33.45 dB in sample 4 at tt, VIN 1.6 V, and the row stays open in the pending list with that figure. The floor of that sample was not fitted.
