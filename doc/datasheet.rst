@@ -122,7 +122,11 @@ listed in section 10.
 
 The curves below come from one `signoff sim` run at tt (`make plot-run`),
 drawn by tools/plots.py (`make plots`), with ldo_core extracted. Each
-figure names the target and the date of its run in its corner.
+figure names the target and the date of its run in its corner. That run
+was made before the second-stage sink M6 was lengthened for the ground
+current under mismatch (doc/notes/mismatch_bias.md), and the curves were
+not drawn again after it. The tables of section 4 come from the later CI
+run.
 
 The rejection against frequency for each C_B code, and with the bank's
 plates held quiet, is given below at 20 mA in full mode.
