@@ -128,7 +128,8 @@ listed below in the same form. "Crossings" means the run of the shortest
 benches at the crossings of the specification's ranges, made outside CI
 by ``make crossings`` and recorded in doc/crossings.rst. The figures
 marked CI in this table are those of the clean-clone CI run of
-2026-12-23 16:08 UTC (doc/results.md).
+2026-12-23 16:08 UTC. doc/results.md has since been written from a later
+run.
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +269,11 @@ The third design review found the faults below on the circuit that met
 every row but three at the sign-off corners, each by a run: the gate
 loop broken at C_F's plate, the pm rows at both ends of VIN, the ground
 current over the mismatch samples and a fresh clone of the repository.
-They are listed in the same form. The gate-loop figures are those of ``signoff sim signoff/ldo.toml
-gate_loop`` on the extracted core (2026-12-23), and doc/loop_note.rst,
-section 6, gives the comparison of compensations behind R22.
+They are listed in the same form. The failing gate-loop figures are
+those of ``signoff sim signoff/ldo.toml gate_loop`` on the extracted core
+(2026-12-23), the figures after each fix those named in its row, and
+doc/loop_note.rst, section 6, gives the comparison of compensations
+behind R22.
 
 .. list-table::
    :header-rows: 1
@@ -287,10 +290,10 @@ section 6, gives the comparison of compensations behind R22.
      - blocker
      - C_X (8 pF) across the pass device closes a local loop that holds
        the gate loop below the PG pole; R_Z grows to 24 kOhm and C_C to
-       47 units. The gate loop reads at least 50.5 degrees at tt, 53.1
-       at slow_cold and 49.0 at fast_hot, over every load, both modes and
-       both ends of VIN (``signoff sim signoff/ldo.toml gate_loop``,
-       extracted core, 2026-12-23).
+       47 units. The gate loop reads at least 49.9 degrees at tt, 52.2
+       at slow_cold and 48.7 at fast_hot, over every load, both modes and
+       both ends of VIN (clean-clone CI run of 2026-12-24 03:12 UTC,
+       extracted core).
        The supply-gain peak stays near +5 dB, because C_C returns PG to
        node a (doc/notes/loop_gate_loop.md); psr_peak stays open. In low
        power the peak moved down to 4.6 MHz, and the function row at
@@ -303,10 +306,9 @@ section 6, gives the comparison of compensations behind R22.
        VIN 2.0 V, 20 mA the margin was 29.6 degrees.
      - blocker
      - The locked rows run at VIN 1.45 and 2.0 V at every corner, and the
-       R22 change removes the third crossing. pm_full reads at least 66.7
-       degrees at slow_cold, 58.2 at tt and 47.4 at fast_hot (50 uA,
-       2.0 V), from ``signoff sim signoff/ldo.toml stability`` on the
-       extracted core (2026-12-23 and 2026-12-24).
+       R22 change removes the third crossing. pm_full reads at least 66.8
+       degrees at slow_cold, 58.2 at tt and 47.3 at fast_hot (50 uA,
+       2.0 V) in the same CI run.
      - stability bench, pm_full and pm_low (CI)
    * - R24
      - Low-power ground current above 45 uA in 3 of 10 mismatch samples.
