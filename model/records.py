@@ -155,6 +155,12 @@ def run_all(jobs, workers):
     return jobs
 
 
+# Sweep records written before the amplitude was kept ran the small sine
+# throughout.
+def amplitude(job):
+    return job.get("amp", SWEEP_AMPLITUDE)
+
+
 def psr_job(params, vin, freq, code, step, amp=10e-3):
     return {"top": "psr_run", "step": step, "params": params,
             "args": {"vin": vin, "iload": 20e-3, "mode": 1, "trim_cb": code, "freq": freq,
@@ -300,7 +306,7 @@ def sweep_section(number, record, failures):
     lines += table(["Corner", "VIN", "Parameter file", "Date"], file_rows(record))
 
     sweep = [job for job in record["jobs"] if job["step"] == sweep_step(job["freq"])
-             and job.get("amp", SWEEP_AMPLITUDE) == SWEEP_AMPLITUDE]
+             and amplitude(job) == SWEEP_AMPLITUDE]
     for vin in sorted({job["vin"] for job in sweep}):
         lines += paragraph(f"The rejection in dB at VIN {vin} V and each C_B code is "
                            "given below, with the step of each frequency.")
@@ -327,7 +333,7 @@ def sweep_section(number, record, failures):
             row = [f"{vin} V", frequency_text(freq), step_label(sweep_step(freq))]
             for code in CB_CODES:
                 pair = [job for job in record["jobs"] if job["vin"] == vin and job["freq"] == freq
-                        and job["code"] == code and job.get("amp", SWEEP_AMPLITUDE) == SWEEP_AMPLITUDE]
+                        and job["code"] == code and amplitude(job) == SWEEP_AMPLITUDE]
                 scaled = next(job for job in pair if job["step"] == sweep_step(freq))
                 base = next(job for job in pair if job["step"] == BASE_STEP)
                 if scaled["error"] or base["error"]:
@@ -350,7 +356,7 @@ def sweep_section(number, record, failures):
                    check_rows)
     record["check_failed"] = worst >= CHECK_LIMIT_DB
 
-    large = [job for job in record["jobs"] if job.get("amp", SWEEP_AMPLITUDE) == LARGE_AMPLITUDE]
+    large = [job for job in record["jobs"] if amplitude(job) == LARGE_AMPLITUDE]
     if large:
         lines += heading(f"{number}.2 Large sine near the peak", "~")
         lines += paragraph(
