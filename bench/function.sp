@@ -68,7 +68,10 @@ Bload    vout 0           I=v(ctl)*(1-exp(-max(v(vout),0)/0.05))
 * ---------------------------------------------------------------
 .control
 save v(vout) v(vin) v(xdut.pg) v(xdut.xcore.a)
-tran 5n 80u
+* After the change to low power the bias currents settle through the mode
+* filter (R3 in ldo_bias) over some 40 us at slow_cold, and the ripple
+* grows with them, so the low-power window starts 55 us after the change.
+tran 5n 120u
 
 * settled windows: 50 uA, 20 mA, 1 mA, 1 mA low power
 meas tran w50u_max  max v(vout) from=25u to=30u
@@ -77,8 +80,8 @@ meas tran w20m_max  max v(vout) from=40u to=45u
 meas tran w20m_min  min v(vout) from=40u to=45u
 meas tran w1m_max   max v(vout) from=55u to=60u
 meas tran w1m_min   min v(vout) from=55u to=60u
-meas tran wlow_max  max v(vout) from=75u to=80u
-meas tran wlow_min  min v(vout) from=75u to=80u
+meas tran wlow_max  max v(vout) from=115u to=120u
+meas tran wlow_min  min v(vout) from=115u to=120u
 let window_max = vector(4)
 let window_min = vector(4)
 let window_max[0] = w50u_max

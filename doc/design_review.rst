@@ -296,9 +296,8 @@ behind R22.
        extracted core).
        The supply-gain peak stays near +5 dB, because C_C returns PG to
        node a (doc/notes/loop_gate_loop.md); psr_peak stays open. In low
-       power the peak moved down to 4.6 MHz, and the function row at
-       slow_cold rose from 13.2 to 21.5 mV; the longer M6 of R24 brings
-       it to 19.8 mV (doc/notes/function_low_power_ripple.md).
+       power the peak moved down to 4.6 MHz, next to the buck's 2.5 MHz
+       (F1).
      - gate_loop bench, rows gate_loop_pm, gate_loop_pm_low, psr_peak and
        psr_peak_low (CI); gate_peak rows (CI)
    * - R23
@@ -362,3 +361,9 @@ behind R22.
        outline (303.3 by 672.0 um); dense placement belongs to the
        drawing of the whole regulator, which covers this finding.
      - open; the next drawing step
+   * - F1
+     - Low power, slow_cold, ripple within 1.45 to 1.50 V: VOUT leaves
+       1.18 to 1.22 V.
+     - major
+     - Open, 21.60 mV; three attempts (doc/notes/ripple_low_power.md).
+     - ripple_low bench, row ripple_low (CI)

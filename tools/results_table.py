@@ -25,7 +25,7 @@ CONFIGS = [("signoff/ldo.toml",      "ldo",      "core extracted, pass device an
 # README region
 README_BEGIN = "<!-- results: begin, written by tools/results_table.py -->"
 README_END   = "<!-- results: end -->"
-MAIN_ROWS    = ["function", "vout_trimmed_min", "vout_trimmed_max", "dropout_error", "psr_100k",
+MAIN_ROWS    = ["function", "ripple_low", "vout_trimmed_min", "vout_trimmed_max", "dropout_error", "psr_100k",
                 "pm_full", "pm_low", "gate_peak_full", "gate_peak_low", "gate_loop_pm",
                 "gate_loop_pm_low", "psr_peak", "psr_peak_low", "undershoot", "iq_full",
                 "iq_low", "startup_full", "startup_low", "model_psr", "injection_gain"]

@@ -72,6 +72,13 @@ compares the real-number model with the regulator on the same netlists.
 
 <!-- results: end -->
 
+Open in low-power mode: at slow_cold the 2.5 MHz ripple near the low end
+of VIN takes VOUT outside 1.18 to 1.22 V. With the triangle between 1.45
+and 1.50 V and a 1 mA load, row ripple_low reads 21.60 mV against 20 mV,
+and the function row's low-power window 21.84 mV (`signoff sim`,
+2026-12-24 20:31 and 20:38 UTC, ldo_core extracted;
+doc/notes/ripple_low_power.md).
+
 doc/results.md gives every row of signoff/ldo.toml and signoff/ldo_core.toml
 at each corner, the worst mismatch sample, the real-number model's
 rejection and the rejection of each C_B code. The pass device and the

@@ -23,4 +23,4 @@ The longer M6 (L = 4 um) lowers the output conductance at PG, which holds PG clo
 
 ## 4. Status
 
-The row is met with 0.16 mV to spare at slow_cold. The margin at 2.5 MHz in low power is the next thing the gate loop's compensation must win back, together with psr_peak and psr_peak_low, whose peak this is.
+The figures above were read in the function bench's low-power window at 75 to 80 us, before the bias currents had settled after the change to low power. Settled, the design kept reads 21.84 mV at slow_cold, and the row is open; doc/notes/ripple_low_power.md gives the settled figures, the cause and three attempts.
