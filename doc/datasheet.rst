@@ -108,8 +108,7 @@ Exception: in low-power mode at slow_cold, the 2.5 MHz ripple near the
 low end of VIN takes VOUT outside 1.18 to 1.22 V. With 50 mVpp between
 1.45 and 1.50 V and a 1 mA load, VOUT spans 1.1834 to 1.2216 V, 21.60 mV
 from 1.200 V against the 20 mV of the output window (row ripple_low,
-``signoff sim signoff/ldo.toml ripple_low -j 6``, 2026-12-24 20:31 UTC,
-ldo_core extracted). Full-mode operation and VIN near 2.0 V stay inside
+the clean-clone CI run of 2026-12-24 20:43 UTC, ldo_core extracted). Full-mode operation and VIN near 2.0 V stay inside
 the window (section 10).
 
 4. Electrical characteristics

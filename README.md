@@ -38,14 +38,15 @@ are kept in doc/notes/.
 <!-- results: begin, written by tools/results_table.py -->
 
 The main rows are given below from the run of doc/results.md, the
-clean-clone CI run (.ci/run) of 2026-12-24 03:12 UTC, whose verdicts
+clean-clone CI run (.ci/run) of 2026-12-24 20:43 UTC, whose verdicts
 were OPEN for signoff/ldo.toml and PASS for signoff/ldo_core.toml. The
 figure is the worst point of the row at its worst corner, and the worst
 sample is the worst of the row's mismatch samples at tt.
 
 | Row | Limit | Worst corner | Figure | Worst sample | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function | at most 20 mV | slow_cold | 19.84 mV | not sampled | ldo_core extracted | met |
+| function | at most 20 mV | slow_cold | 21.84 mV | not sampled | ldo_core extracted | open |
+| ripple_low | at most 20 mV | slow_cold | 21.6 mV | not sampled | ldo_core extracted | open |
 | vout_trimmed_min | at least 1.18 V | fast_hot | 1.199 V | 1.19 V | ldo_core extracted | met |
 | vout_trimmed_max | at most 1.22 V | slow_cold | 1.203 V | 1.211 V | ldo_core extracted | met |
 | dropout_error | at most 1.5 % | fast_hot | 0.1533 % | not sampled | ldo_core extracted | met |
@@ -75,8 +76,8 @@ compares the real-number model with the regulator on the same netlists.
 Open in low-power mode: at slow_cold the 2.5 MHz ripple near the low end
 of VIN takes VOUT outside 1.18 to 1.22 V. With the triangle between 1.45
 and 1.50 V and a 1 mA load, row ripple_low reads 21.60 mV against 20 mV,
-and the function row's low-power window 21.84 mV (`signoff sim`,
-2026-12-24 20:31 and 20:38 UTC, ldo_core extracted;
+and the function row's low-power window 21.84 mV (the clean-clone CI
+run of 2026-12-24 20:43 UTC, ldo_core extracted;
 doc/notes/ripple_low_power.md).
 
 doc/results.md gives every row of signoff/ldo.toml and signoff/ldo_core.toml
