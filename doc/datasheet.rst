@@ -104,11 +104,13 @@ The characteristics of section 4 hold under the following conditions.
      - tt 1.8 V 27 C; slow_cold ss 1.45 V -20 C with worst-case passives;
        fast_hot ff 2.0 V 85 C with best-case passives; ten mismatch samples at tt
 
-Exception: in low-power mode at slow_cold, the 2.5 MHz ripple near the
-low end of VIN takes VOUT outside 1.18 to 1.22 V. With 50 mVpp between
-1.45 and 1.50 V and a 1 mA load, VOUT spans 1.1834 to 1.2216 V, 21.60 mV
-from 1.200 V against the 20 mV of the output window (row ripple_low,
-the clean-clone CI run of 2026-12-24 20:43 UTC, ldo_core extracted). Full-mode operation and VIN near 2.0 V stay inside
+Exception: in low-power mode with slow transistors, across -20 to 85 C
+(failing at 27 and 85 C as well as at slow_cold), the 2.5 MHz ripple
+near the low end of VIN takes VOUT outside 1.18 to 1.22 V. At slow_cold,
+with 50 mVpp between 1.45 and 1.50 V and a 1 mA load, VOUT spans 1.1834
+to 1.2216 V, 21.60 mV from 1.200 V against the 20 mV of the output
+window (row ripple_low, the clean-clone CI run of 2026-12-24 20:43 UTC,
+ldo_core extracted). Full-mode operation and VIN near 2.0 V stay inside
 the window (section 10).
 
 4. Electrical characteristics

@@ -362,8 +362,9 @@ behind R22.
        drawing of the whole regulator, which covers this finding.
      - open; the next drawing step
    * - F1
-     - Low power, slow_cold, ripple within 1.45 to 1.50 V: VOUT leaves
-       1.18 to 1.22 V.
+     - Low power, slow transistors at -20 to 85 C, ripple within 1.45 to
+       1.50 V: VOUT leaves 1.18 to 1.22 V.
      - major
-     - Open, 21.60 mV; three attempts (doc/notes/ripple_low_power.md).
+     - Open, 21.60 mV at slow_cold; three attempts
+       (doc/notes/ripple_low_power.md).
      - ripple_low bench, row ripple_low (CI)

@@ -347,8 +347,10 @@ VOUT instead of VIN, so the stretch row psr_2m5 loses 1.3 dB at tt
 (-12.81 to -11.48 dB) and 4.2 dB at slow_cold. In low-power mode C_X
 moves the supply-gain peak down to 4.6 MHz (+1.3 dB at 1 mA, slow_cold),
 close to the buck's 2.5 MHz, where the supply gain is then about 0 dB.
-At slow_cold the ripple then takes VOUT outside its window in low power
-(rows ripple_low and function, open; doc/notes/ripple_low_power.md).
+With slow transistors, across -20 to 85 C (failing at 27 and 85 C as
+well as at slow_cold), the ripple then takes VOUT outside its window in
+low power (rows ripple_low and function, open;
+doc/notes/ripple_low_power.md).
 
 The supply-gain peak stays near +5 dB at 15 to 20 MHz. Above the
 regulation crossover the pass gate is held by its capacitances, and the

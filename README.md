@@ -73,9 +73,11 @@ compares the real-number model with the regulator on the same netlists.
 
 <!-- results: end -->
 
-Open in low-power mode: at slow_cold the 2.5 MHz ripple near the low end
-of VIN takes VOUT outside 1.18 to 1.22 V. With the triangle between 1.45
-and 1.50 V and a 1 mA load, row ripple_low reads 21.60 mV against 20 mV,
+Open in low-power mode: with slow transistors, across -20 to 85 C
+(failing at 27 and 85 C as well as at slow_cold), the 2.5 MHz ripple near
+the low end of VIN takes VOUT outside 1.18 to 1.22 V. At slow_cold, with
+the triangle between 1.45 and 1.50 V and a 1 mA load, row ripple_low
+reads 21.60 mV against 20 mV,
 and the function row's low-power window 21.84 mV (the clean-clone CI
 run of 2026-12-24 20:43 UTC, ldo_core extracted;
 doc/notes/ripple_low_power.md).

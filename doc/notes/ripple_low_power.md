@@ -1,8 +1,10 @@
-# Low-power mode: buck ripple takes VOUT out of its window at slow_cold
+# Low-power mode: buck ripple takes VOUT out of its window with slow transistors
 
 ## 1. Failure
 
 In low-power mode at slow_cold, with the 2.5 MHz, 50 mVpp triangle lying between 1.45 and 1.50 V, VOUT swings from 1.1834 to 1.2216 V at 1 mA and from 1.1837 to 1.2213 V at 2 mA, so |VOUT - 1.200 V| reaches 21.60 and 21.29 mV against 20 mV (`signoff sim signoff/ldo.toml ripple_low -j 6`, ldo_core extracted, 2026-12-24 20:31 UTC). The same run reads 19.47 mV at tt and 17.57 mV at fast_hot with the triangle at the low end of VIN, and at most 17.31 mV with it between 1.95 and 2.0 V.
+
+The slow transistors carry the miss, not the cold. With the slow_cold corner's transistors and passives at 27 C and at 85 C, the triangle between 1.45 and 1.50 V and a 1 mA load, the figure is 22.42 mV (VOUT 1.1822 to 1.2224 V) and 23.24 mV (1.1807 to 1.2232 V), with the same codes, C_B 4 and output 9 (`signoff sim signoff/ldo.toml ripple_low --corner slow_cold --at temp=27,85 --at iload=1e-3 --at vdd=1.475 -j 2`, ldo_core extracted, 2026-12-24 23:44 UTC). The judged corners hold no point with slow transistors at 27 or 85 C, and the crossing runs hold none either, so neither sign-off nor the crossings show these two.
 
 The function bench had reported the locked function row as met at slow_cold (19.84 mV in the clean-clone CI run of 2026-12-24 03:12 UTC), for three reasons:
 
