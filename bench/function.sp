@@ -8,17 +8,14 @@ function  whole regulator in one transient
 * ---------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------
-.param mode=1 iload=1m
+.param iload=1m
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
-.param ripple={trimming > 0.5 ? 0 : 0.05}
 
 * ---------------------------------------------------------------
 * Supply with a 2.5 MHz 50 mVpp triangle
 * ---------------------------------------------------------------
-Vin      vin_dc_node 0    dc {vin_dc} ac 1
-Vripple  vin_src vin_dc_node pulse({-ripple/2} {ripple/2} 0 200n 200n 1p 400n)
-Rvin     vin_src vin      1
+.include buck_ripple.inc
 
 * ---------------------------------------------------------------
 * Reference and control pins

@@ -14,10 +14,9 @@ ripple_low  buck ripple in low-power mode, triangle inside the VIN range
 * ---------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------
-.param mode=0 iload=2m
+.param iload=2m
 .param trimming=0 cb_code=4 out_code=8 trim_iload=20m
 .param vin_dc={trimming>0.5?1.8:vdd}
-.param ripple={trimming>0.5?0:0.05}
 * These expressions have no spaces because the sign-off tool reads only
 * the first word after an equals sign when it looks for row parameters.
 .param load_now={trimming>0.5?trim_iload:iload}
@@ -25,9 +24,7 @@ ripple_low  buck ripple in low-power mode, triangle inside the VIN range
 * ---------------------------------------------------------------
 * Supply with a 2.5 MHz 50 mVpp triangle
 * ---------------------------------------------------------------
-Vin      vin_dc_node 0    dc {vin_dc} ac 1
-Vripple  vin_src vin_dc_node pulse({-ripple/2} {ripple/2} 0 200n 200n 1p 400n)
-Rvin     vin_src vin      1
+.include buck_ripple.inc
 
 * ---------------------------------------------------------------
 * Reference and control pins
